@@ -1,0 +1,69 @@
+PYTHON := .venv/bin/python
+CELLS := vireo_mcml_buf_1
+CORNERS := tt ss ff
+CONFIG := signoff/vireo.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := build/lef/vireo_dh.lef $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/%/vireo_mcml.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+SOURCES := $(wildcard vireo/*.py vireo/*/*.py)
+
+.PHONY: all env gds lef extracted lib verilog views test signoff clean
+
+all: gds lef extracted lib verilog
+
+# python environment
+env: .venv/requirements.stamp
+.venv/requirements.stamp: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+# layout
+gds: $(GDS)
+build/gds/%.gds: cells/%.spice $(SOURCES) | env
+	$(PYTHON) -m vireo.layout $* --out $@
+
+# abstracts
+lef: $(LEF)
+build/lef/vireo_dh.lef: $(SOURCES) | env
+	$(PYTHON) -m vireo.lef --site --out $@
+build/lef/%.lef: build/gds/%.gds cells/%.spice | env
+	$(PYTHON) -m vireo.lef $* --gds $< --out $@
+
+# extraction by signoff
+extracted: $(EXTRACTED)
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract $(CONFIG) $*
+	test -s $@ || { echo "$*: signoff extract wrote no netlist" >&2; exit 1; }
+
+# characterisation, one corner a target
+lib: $(LIBERTY)
+build/lib/%/vireo_mcml.lib: $(EXTRACTED) build/lef/vireo_mcml_buf_1.lef benches/bias_standin.spice $(SOURCES) | env
+	$(PYTHON) -m vireo.characterise --corner $* --out $@ $(CELLS)
+
+verilog: $(VERILOG)
+$(VERILOG) &: build/lib/tt/vireo_mcml.lib $(SOURCES) | env
+	$(PYTHON) -m vireo.verilog --lib $< --out build/verilog
+
+# committed views from a fresh build
+views: all
+	cp build/lef/*.lef lef/
+	for corner in $(CORNERS); do cp build/lib/$$corner/*.lib lib/$$corner/; done
+	cp build/verilog/*.v verilog/
+
+# tests and sign-off
+test: env
+	scripts/timed pytest $(PYTHON) -m pytest -q tests
+	rm -rf build/gds build/lef build/extracted build/lib build/verilog
+	scripts/timed gds-lef-extraction $(MAKE) gds lef extracted
+	scripts/timed characterisation $(MAKE) lib verilog
+	scripts/timed signoff-run signoff run $(CONFIG)
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

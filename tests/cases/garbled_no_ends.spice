@@ -1,0 +1,3 @@
+* a subcircuit that is never closed
+.subckt vireo_mcml_buf_1 A A_N X X_N VBN VBP VDD VSS
+XM1 X_N A TAIL VSS sg13_lv_nmos w=0.4u l=0.13u
