@@ -30,7 +30,7 @@ build/gds/%.gds: cells/%.spice $(SOURCES) | env
 lef: $(LEF)
 build/lef/vireo_dh.lef: $(SOURCES) | env
 	$(PYTHON) -m vireo.lef --site --out $@
-build/lef/%.lef: build/gds/%.gds cells/%.spice | env
+build/lef/%.lef: build/gds/%.gds cells/%.spice $(SOURCES) | env
 	$(PYTHON) -m vireo.lef $* --gds $< --out $@
 
 # extraction by signoff

@@ -11,6 +11,6 @@ XM1 X_N A TAIL VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 XM2 X A_N TAIL VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 
 * tail
-XT TAIL VBN VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=1 m=1
+XT TAIL VBN VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 m=2
 
 .ends vireo_mcml_buf_1
