@@ -8,7 +8,7 @@ IREF VDDB VBN {iref}
 XD VBN VBN VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 m=2
 
 * replica half-gate
-XRL REP VBP VDDB VDDB sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XRL REP VBP VDDB VDDB sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XRI REP VDDB RT VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 XRT RT VBN VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 m=2
 

@@ -30,7 +30,7 @@ MACRO vireo_mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.575 5.17 1.785 7.01 ;
+        RECT 1.575 5.27 1.785 7.01 ;
     END
   END X
   PIN X_N
@@ -38,7 +38,7 @@ MACRO vireo_mcml_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.575 0.55 1.785 2.39 ;
+        RECT 1.575 0.55 1.785 2.29 ;
     END
   END X_N
   PIN VBN
@@ -67,8 +67,8 @@ MACRO vireo_mcml_buf_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 2.4 4 ;
-        RECT 1.09 2.13 1.25 3.56 ;
-        RECT 1.09 4 1.25 5.43 ;
+        RECT 1.09 2.03 1.25 3.56 ;
+        RECT 1.09 4 1.25 5.53 ;
     END
   END VDD
   PIN VSS
@@ -92,12 +92,12 @@ MACRO vireo_mcml_buf_1
       RECT 0.135 5.965 0.71 6.255 ;
       RECT 0.615 0.535 1.25 0.825 ;
       RECT 0.615 6.735 1.25 7.025 ;
-      RECT 1.43 2.585 2.265 2.875 ;
-      RECT 1.43 4.685 2.265 4.975 ;
+      RECT 1.43 2.47 2.265 2.76 ;
+      RECT 1.43 4.8 2.265 5.09 ;
     LAYER Metal2 ;
       RECT 0.14 1.305 0.34 6.255 ;
       RECT 0.62 0.535 0.82 7.025 ;
-      RECT 2.06 2.585 2.26 4.975 ;
+      RECT 2.06 2.47 2.26 5.09 ;
   END
 END vireo_mcml_buf_1
 

@@ -201,3 +201,15 @@ def test_committed_library_reads_back(corner):
         timing = pin(cell, output).get_groups("timing")[0]
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             assert timing.get_groups(kind)[0].get_array("values").shape == (5, 5)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "tool: signoff's arcs check takes the slew percentages of a reduced-swing input's own "
+    "swing and of VDD at an output, so no one set of percentages gives both the same edge; "
+    "listed in signoff/pending as plan:liberty:input_slew"))
+def test_input_slew_spans_the_same_edge_as_an_output_slew():
+    levels = ch.Levels(1.2)
+    input_span = levels.span * ch.LEAST_SWING
+    output_span = levels.slew_high - levels.slew_low
+    assert output_span == pytest.approx(0.18)
+    assert input_span == pytest.approx(output_span)

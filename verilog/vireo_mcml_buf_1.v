@@ -14,7 +14,7 @@ module vireo_mcml_buf_1 (A, A_N, X, X_N, VBN, VBP);
   assign X_N = ~A;
 
   specify
-    (A => X) = (65.32, 68.23);
-    (A => X_N) = (65.32, 68.23);
+    (A => X) = (67.19, 60.75);
+    (A => X_N) = (67.19, 60.75);
   endspecify
 endmodule

@@ -1,0 +1,103 @@
+Design review table
+===================
+
+The design review of the architecture found eleven cases, R1 to R11. This table records, for each, the case that fails, how severe it is, what the design does about it and which test or run covers it. Figures for the buffer come from a whole ``signoff run signoff/vireo.toml`` on the extracted layout (its spec/values.csv). Where the part is not built yet, the last column names the stage of the architecture's order of work that adds the cover, and signoff/pending holds a row for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - C1 sized by the paper's equation (2), 2.5 fF for a 5 fF load, gives 0.15 to 0.30 V of swing instead of 0.40 V.
+     - high
+     - The equation with the kit's Cox is reported as the paper's figure only. The drawn C1 is sized by simulating the extracted cell over its load band, and the C1 study sets the equation, an extended charge balance and the simulation side by side.
+     - Stage 3: rows dycml_swing and stcml_swing at three temperatures, and a pytest comparison of the extended balance with a second simulation.
+   * - R2
+     - The self-timed swing falls with load. A 10 fF load leaves 0.17 to 0.22 V, so a fixed delay threshold is never crossed, and the adder's C0 and P nets are heavy.
+     - high
+     - Each self-timed cell is characterised over the load band in which its swing stays between 0.30 and 0.60 V. Liberty max_capacitance is the top of the band, thresholds come from its least swing, and the adder duplicates the drivers of heavy nets.
+     - Stage 3: liberty and arcs of the self-timed cells. Stage 6: row cla_swing.
+   * - R3
+     - After standby or power-up VG of an STCML gate floats to 0.3 to 0.6 V, the first evaluation swings about 0.10 V and CLKO fires early.
+     - high
+     - Wake-up rule: after power-up or a long precharge the first evaluation is discarded and its precharge resets VG. The block's clock source issues that cycle.
+     - Stage 3: row stcml_wake, and the DC start without a wake-up cycle kept as a listed miss. Stage 6: cla_errors after a wake-up cycle.
+   * - R4
+     - A five-transistor replica OTA with an NMOS pair at 0.8 V cannot pull VBP below about 0.4 V, so the replica swing ends 17 to 34 % high.
+     - high
+     - The OTA compares divided-down nodes on a PMOS pair, or has two stages, so that VBP reaches 0.25 V at ss and -40 C. Until vireo_mcml_rbias exists the MCML cells run on a stand-in replica with an ideal amplifier, listed in signoff/pending.
+     - Stage 2: rows rbias_swing and rbias_pm, and mcml_swing on the real bias.
+   * - R5
+     - The first plan did not fit 60 minutes of CI on 2 cores.
+     - high
+     - The block bench runs at the three corners only, latch constraint tables are 3 by 3, time steps are bounded, and CI prints the time of each step. The first issue measured a DRC run and a 530-device transient before the adder exists.
+     - doc/ci_budget.rst, and the step times that .ci/run prints. A 530-device proxy takes 24.5 minutes at the characteriser's 1 ps step and 3.6 minutes at 10 ps with the same result, so the adder bench bounds its step at 10 ps.
+   * - R6
+     - Three buffers at 20 uA keep 0.30 V only to about 2 GHz, so a 3 GHz rate row is out of reach.
+     - medium
+     - mcml_rate and dlat_rate bind at 1.0 GHz with 3 GHz as stretch rows. The tail band is 10 to 40 uA, so rate is bought with current. The buffer's pair (0.4 um) and loads (0.3 um) are kept small against the self-loading of the output node. With 1.7 fF of wiring on each rail the extracted buffer still reaches only 0.76 GHz at ss and 125 C, because the PMOS load nears saturation at the low level and the falling edge settles slowly. That miss is listed in signoff/pending.
+     - Rows mcml_rate and mcml_rate_stretch on benches/mcml_buf.sp. Stage 4: dlat_rate.
+   * - R7
+     - Leakage 100 ns into precharge cannot show the stack effect, and gate tunnelling sets the floor at -40 and 27 C.
+     - medium
+     - Leakage is the settled DC operating point with CLK and DP low and VG free. leak_ratio binds at 125 C only, with stretch rows at -40 and 27 C.
+     - Stage 3: rows dycml_leak, stcml_leak and leak_ratio.
+   * - R8
+     - Limits of 150 ps, 1000 nA and 20 uA would not catch a factor of 2.
+     - medium
+     - The locked limits are about 1.5 to 2 times the hand estimates. The extracted buffer's rising edge takes 62 ps, near the estimate, but its falling edge takes 100 to 111 ps for the reason given under R6, so mcml_delay is listed in signoff/pending.
+     - The locked limits. Row mcml_delay on benches/mcml_buf.sp.
+   * - R9
+     - A DP-cut fault with a floating Q2 gate may be missed, and the fault had no build step.
+     - medium
+     - The patch ties Q2's gate to VSS in the schematic and the generator, and its build step regenerates the cell's layout, extraction and views.
+     - Stage 3: the faults check with tests/faults/stcml_dp_cut.patch.
+   * - R10
+     - Two-level MCML tails leave saturation at ss, 1.08 V and -40 C, and the swing drops to about 0.32 V.
+     - medium
+     - Tails are sized to stay saturated there, and logic levels are stated at the least guaranteed swing of 0.30 V. The buffer's levels in signoff/vireo.toml already use 0.30 V.
+     - Logic check at ss for the buffer now. Stages 4 and 5: the latch, XOR2 and MUX2 benches.
+   * - R11
+     - Q7 as a lone NMOS, the keeper pair below threshold, the choice of CLKO, and the bias cell's current in the fixture's supply.
+     - low
+     - Q7 is a transmission gate, the keeper is noted in the design, CLKO is chosen by simulation, and the bias sits on a supply of its own in every MCML fixture, the stand-in included.
+     - The fixture of vireo_mcml_buf_1 now. Stages 3 and 6: stcml_swing, cla_errors and the arcs leakage and energy comparisons.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised five more cases. Four concern cells that are not built yet, so each sets a rule for that cell and stands in signoff/pending under its plan:case key until the cell and its test exist. The fifth concerns the MCML buffer and was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 25
+
+   * - Case
+     - Failing case
+     - Rule or fix
+     - Status
+   * - 1
+     - At 125 C and ff the STCML virtual ground can float up in well under 1 us, so a pause just short of the 1 us wake-up limit leaves the first evaluation with almost no swing.
+     - The wake-up limit is set from VG's rise at ff, 1.32 V and 125 C with margin, and the stcml bench adds an evaluation after a precharge just short of that limit with no wake-up cycle.
+     - Not built yet (stage 3).
+   * - 2
+     - A self-timed output loaded below its band lets VG stop under the buffer's trip point, so CLKO never rises and the next level never evaluates.
+     - Self-timed outputs carry min_capacitance as well as max_capacitance. The block flow fails on any extracted output rail outside either end of the band and pads light nets with dummy input loads.
+     - Not built yet (stages 3 and 6).
+   * - 3
+     - Primary inputs that follow the written rule arrive at or after CLK rises, when both sides of the tree already conduct.
+     - Primary inputs are valid a setup time before CLK rises and hold until it falls. Both times are characterised in Liberty and the benches drive at them.
+     - Not built yet (stages 3 and 6).
+   * - 4
+     - A fixed CLKO per level can finish before a slow data gate of the same level, so the next level evaluates a partial difference.
+     - Each clock choice is checked with the clocking gate's fastest data against every other gate's slowest data at every corner with a stated margin, and those vectors join the adder bench.
+     - Not built yet (stage 6).
+   * - 5
+     - The tail may be set to 40 uA, but the cells were sized and tested at 20 uA.
+     - The mcml_buf bench takes IREF as a parameter and project rows hold the locked limits at 10 and 40 uA. At 40 uA delay and rate pass, but at ss VBP would have to go below 0 V and the swing ends at 0.54 to 0.57 V. At 10 uA the tail mirror gives 8.9 to 9.6 uA at ss. A triode PMOS load that must keep VBP above about 0.1 V cannot span a 4 to 1 current range, so we sized the loads for the binding rows at 20 uA. Wider loads would hold 40 uA but slow the 20 uA rows further.
+     - Still open, listed as mcml_swing_iref and mcml_tail_iref, and plan:case:rbias_40ua for the bias benches.
