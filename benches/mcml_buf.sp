@@ -96,18 +96,31 @@ print tail_drain_v
 let mid1 = (x1_high + x1_low) / 2
 let mid2 = (x2_high + x2_low) / 2
 let mid3 = (x3_high + x3_low) / 2
-meas tran fall2 trig v(x1) val=$&mid1 fall=1 targ v(x2) val=$&mid2 fall=1
-meas tran rise2 trig v(x1) val=$&mid1 rise=1 targ v(x2) val=$&mid2 rise=1
-meas tran fall3 trig v(x2) val=$&mid2 fall=1 targ v(x3) val=$&mid3 fall=1
-meas tran rise3 trig v(x2) val=$&mid2 rise=1 targ v(x3) val=$&mid3 rise=1
-let delay_ps = fall2 * 1e12
-print delay_ps
-let delay_ps = rise2 * 1e12
-print delay_ps
-let delay_ps = fall3 * 1e12
-print delay_ps
-let delay_ps = rise3 * 1e12
-print delay_ps
+* A stage whose rails moved less than half the least guaranteed swing has no
+* mid-swing crossing to time, so its delays stay unprinted and mcml_delay fails
+* as unmeasured rather than passing on a crossing at the last time point.
+* A failed measure leaves the previous delay_ps in place, and print would show it
+* again under the failed edge, so each is cleared after printing.
+if x2_high - x2_low >= 0.15
+  meas tran fall2 trig v(x1) val=$&mid1 fall=1 targ v(x2) val=$&mid2 fall=1
+  meas tran rise2 trig v(x1) val=$&mid1 rise=1 targ v(x2) val=$&mid2 rise=1
+  let delay_ps = fall2 * 1e12
+  print delay_ps
+  unlet delay_ps
+  let delay_ps = rise2 * 1e12
+  print delay_ps
+  unlet delay_ps
+end
+if x3_high - x3_low >= 0.15
+  meas tran fall3 trig v(x2) val=$&mid2 fall=1 targ v(x3) val=$&mid3 fall=1
+  meas tran rise3 trig v(x2) val=$&mid2 rise=1 targ v(x3) val=$&mid3 rise=1
+  let delay_ps = fall3 * 1e12
+  print delay_ps
+  unlet delay_ps
+  let delay_ps = rise3 * 1e12
+  print delay_ps
+  unlet delay_ps
+end
 
 * rate: bisection in log frequency over 0.25 to 8 GHz, 7 steps
 * The half period at 0.25 GHz is over ten time constants, so the third buffer's

@@ -65,6 +65,34 @@ The proxy and bench runs below used the buffer as first drawn, with 0.5 um loads
      - ``/usr/bin/time taskset -c 4,5 signoff sim signoff/vireo.toml mcml_buf --corner tt``
      - 55 s (102 s of CPU, about 11 s a run)
 
+A whole CI run
+--------------
+
+A clean clone of commit 53314b3 ran ``.ci/run`` held to two cores, with an empty HOME, as ``HOME=$(mktemp -d) taskset -c 0,1 .ci/run``. It ended in 7 minutes 2 seconds with SIGNOFF OPEN. These are the step times it printed, against the budget lines they fall under.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Step
+     - Time
+     - Budget line
+   * - environment (venv and pinned packages)
+     - 81 s
+     - Environment and pytest, 3 min
+   * - pytest
+     - 17 s
+     - Environment and pytest, 3 min
+   * - GDS, LEF and extraction
+     - 12 s
+     - GDS, LEF, extraction, 3 min
+   * - characterisation, tt, ss and ff
+     - 118 s
+     - Characterisation, 12 min
+   * - signoff run (DRC 56 s, abutment 32 s, logic 41 s, arcs 71 s, spec 192 s, checks side by side)
+     - 194 s
+     - the three signoff lines, 30 min
+
 What the figures mean
 ---------------------
 

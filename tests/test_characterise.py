@@ -386,23 +386,23 @@ def test_delay_against_hand_calculation(tmp_path):
 
     The replica sets the load so that I_tail R = VSW, R = 0.40 V / 20 uA = 20 kOhm.
     Node X, from the device sizes and sg13g2_moslv_parm.lib at tt:
-      XL2 drain junction, 0.5 um: 0.17 um2 x 0.863 fF/um2 (cjorbot) + 1.18 um x 0.0319 fF/um
-        (cjorsti) + 0.5 um x 0.0275 fF/um (cjorgat) = 0.198 fF, at about 0 V
+      XL2 drain junction, 0.3 um: 0.102 um2 x 0.863 fF/um2 (cjorbot) + 0.98 um x 0.0319 fF/um
+        (cjorsti) + 0.3 um x 0.0275 fF/um (cjorgat) = 0.128 fF, at about 0 V
       XM2 drain junction, 0.4 um: 0.136 um2 x 0.976 + 1.08 um x 0.0253 + 0.4 um x 0.030 = 0.172 fF,
         times (1 + 1.0 V / 0.708 V)^-0.5 = 0.644 at 1 V reverse: 0.111 fF
-      XL2 gate overlap on VBP: 0.5 um x 17.52 fF/um2 (toxo 1.9704 nm) x 0.02525 um (lov) = 0.221 fF
+      XL2 gate overlap on VBP: 0.3 um x 17.52 fF/um2 (toxo 1.9704 nm) x 0.02525 um (lov) = 0.133 fF
       XM2 gate overlap to A_N: 0.4 um x 15.41 fF/um2 (toxo 2.2404 nm) x 0.02942 um = 0.181 fF,
         Miller factor (0.35 V + 0.30 V) / 0.35 V = 1.86: 0.337 fF
-      so C = 4 fF + 0.867 fF and tau = 20 kOhm x 4.867 fF = 97.3 ps.
+      so C = 4 fF + 0.708 fF and tau = 20 kOhm x 4.708 fF = 94.2 ps.
     A step from the differential crossing takes X to VDD - 0.15 V in ln(0.40/0.15) tau = 0.981 tau
-    rising and ln(0.40/0.25) tau = 0.470 tau falling: 70.6 ps on average.
+    rising and ln(0.40/0.25) tau = 0.470 tau falling: 68.3 ps on average.
     The load is far from linear (velocity-saturated at the low level, triode near VDD), so the
     estimate cannot order the two edges; the level check catches a swapped edge instead.
     """
     tables = simulate_point(tmp_path)
     rise, fall = tables["X"]["rise"]["delay"][0][0], tables["X"]["fall"]["delay"][0][0]
-    hand = 0.5 * (0.981 + 0.470) * 20e3 * 4.867e-15 * 1e12
-    assert hand == pytest.approx(70.6, abs=0.1)
+    hand = 0.5 * (0.981 + 0.470) * 20e3 * 4.708e-15 * 1e12
+    assert hand == pytest.approx(68.3, abs=0.1)
     assert 0.8 < 0.5 * (rise + fall) / hand < 1.25
     assert tables["X_N"]["fall"]["delay"][0][0] == pytest.approx(fall, abs=2.0)
 

@@ -1,0 +1,69 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+STANDIN = ROOT / "benches" / "bias_standin.spice"
+KIT = "ihp-sg13g2"
+SUPPLY = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
+
+
+def operating_point(tmp_path, process, iref, temp=27, models=True):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("vireo_bias_standin: ngspice is not on PATH")
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("vireo_bias_standin: PDK_ROOT is not set")
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path)
+
+    lines = [
+        "vireo_bias_standin operating point",
+        f".lib cornerMOSlv.lib mos_{process}" if models else "",
+        f".include {STANDIN}",
+        f".temp {temp}",
+        f"VDDB VDDB 0 {SUPPLY[process]}",
+        f"XBIAS VBN VBP VDDB 0 vireo_bias_standin iref={iref}",
+        ".control",
+        "op",
+        "print v(xbias.rep) v(vbp)",
+        ".endc",
+        ".end",
+    ]
+    (tmp_path / "standin.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run([ngspice, "-b", "standin.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "PDK": KIT, "OMP_NUM_THREADS": "1"}, timeout=300)
+    values = dict(re.findall(r"^v\((xbias\.rep|vbp)\) = (\S+)$", result.stdout, re.M))
+    return result, {name: float(value) for name, value in values.items()}
+
+
+def assert_regulates(tmp_path, process, iref):
+    result, values = operating_point(tmp_path, process, iref)
+    assert result.returncode == 0, result.stderr
+    assert set(values) == {"xbias.rep", "vbp"}, result.stdout
+
+    # REP at two thirds of the supply, with the amplifier off both rails
+    vdd = SUPPLY[process]
+    assert values["xbias.rep"] == pytest.approx(2 * vdd / 3, abs=2e-3)
+    assert 0.01 < values["vbp"] < vdd - 0.01
+
+
+@pytest.mark.parametrize("iref", ["10u", "20u", "40u"])
+def test_replica_holds_at_tt(tmp_path, iref):
+    assert_regulates(tmp_path, "tt", iref)
+
+
+@pytest.mark.xfail(strict=True, reason="at ss and 40 uA the 0.3 um load cannot carry the tail even with VBP "
+                                       "at 0 V, so the amplifier clamps and REP sits near 0.51 V instead of 0.72 V")
+def test_replica_holds_at_ss_top_of_band(tmp_path):
+    assert_regulates(tmp_path, "ss", "40u")
+
+
+def test_missing_models_fail(tmp_path):
+    result, values = operating_point(tmp_path, "tt", "20u", models=False)
+    assert result.returncode != 0
+    assert "sg13_lv_nmos" in result.stderr
+    assert values == {}
