@@ -41,7 +41,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 
 # characterisation, one corner a target
 lib: $(LIBERTY)
-build/lib/%/vireo_mcml.lib: $(EXTRACTED) build/lef/vireo_mcml_buf_1.lef benches/bias_standin.spice $(SOURCES) | env
+build/lib/%/vireo_mcml.lib: $(EXTRACTED) build/lef/vireo_mcml_buf_1.lef benches/bias_standin.spice signoff/vireo.limits.toml $(SOURCES) | env
 	$(PYTHON) -m vireo.characterise --corner $* --out $@ $(CELLS)
 
 verilog: $(VERILOG)

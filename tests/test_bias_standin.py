@@ -6,10 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from vireo.characterise import CORNERS
+from vireo.tech import KIT
+
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "benches" / "bias_standin.spice"
-KIT = "ihp-sg13g2"
-SUPPLY = {"tt": 1.2, "ss": 1.08, "ff": 1.32}
+SUPPLY = {name: corner.vdd for name, corner in CORNERS.items()}
 
 
 def operating_point(tmp_path, process, iref, temp=27, models=True):

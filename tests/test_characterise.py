@@ -472,3 +472,26 @@ def test_energy_of_a_real_edge_is_near_minus_c_vdd_squared(tmp_path):
     for edge in ("rise", "fall"):
         energy = tables["X"][edge]["energy"][0][0]
         assert math.isclose(energy, -4.0 * 1.2 ** 2, rel_tol=0.1)
+
+
+# corners and ports
+
+def test_corners_come_from_the_locked_limits():
+    assert {name: (c.models, c.vdd, c.temp) for name, c in ch.CORNERS.items()} == {
+        "tt": ("mos_tt", 1.20, 27), "ss": ("mos_ss", 1.08, 125), "ff": ("mos_ff", 1.32, -40)}
+
+
+@pytest.mark.parametrize("path, message", [
+    (CASES / "absent.toml", "absent.toml is missing"),
+    (CASES / "limits_no_vdd.toml", "cannot read the corners"),
+    (CASES / "ngspice_garbled.txt", "cannot read the corners"),
+])
+def test_unreadable_corner_table_fails(path, message):
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.read_corners(path)
+
+
+def test_netlist_with_other_port_order_fails():
+    with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: .* has ports A A_N X_N X"):
+        ch.check_ports(BUFFER, CASES / "vireo_mcml_buf_1_swapped_ports.spice", "tt")
+    ch.check_ports(BUFFER, SCHEMATIC, "tt")

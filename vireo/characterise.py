@@ -6,14 +6,16 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from vireo import liberty
+from vireo.tech import KIT
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = "ihp-sg13g2"
+LIMITS = "signoff/vireo.limits.toml"
 LIBRARY = "vireo_mcml"
 
 # VBN and VBP come from this stand-in, on a supply of its own (VDDB), until
@@ -51,11 +53,20 @@ class Corner:
     temp: float
 
 
-CORNERS = {corner.name: corner for corner in (
-    Corner("tt", "mos_tt", 1.20, 27),
-    Corner("ss", "mos_ss", 1.08, 125),
-    Corner("ff", "mos_ff", 1.32, -40),
-)}
+def read_corners(path):
+    path = Path(path)
+    try:
+        entries = tomllib.loads(path.read_text())["corner"]
+        return {entry["name"]: Corner(entry["name"], f"mos_{entry['process']}", float(entry["vdd"]),
+                                      float(entry["temp"])) for entry in entries}
+    except FileNotFoundError:
+        raise CharacteriseError(f"no corner table: {path.name} is missing")
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CharacteriseError(f"{path.name}: cannot read the corners ({error})")
+
+
+# the specification's corners, from the locked limits
+CORNERS = read_corners(ROOT / LIMITS)
 
 
 @dataclass(frozen=True)
@@ -190,6 +201,18 @@ def extracted_netlist(cell, corner, root=ROOT):
             f"{where(cell, corner)}: no extracted netlist at build/extracted/{cell}.spice; "
             f"run signoff extract for {cell} first")
     return path
+
+
+def check_ports(cell, netlist, corner):
+    """The decks wire the cell by position, so the netlist's port order must be the cell's."""
+    header = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+([^\n]*)$", Path(netlist).read_text(),
+                       re.IGNORECASE | re.MULTILINE)
+    if not header:
+        raise CharacteriseError(f"{where(cell.name, corner)}: {Path(netlist).name} has no .subckt {cell.name}")
+    ports = tuple(word for word in header.group(1).split() if "=" not in word)
+    if ports != cell.ports:
+        raise CharacteriseError(f"{where(cell.name, corner)}: {Path(netlist).name} has ports {' '.join(ports)}, "
+                                f"the decks wire {' '.join(cell.ports)}")
 
 
 def kit_spiceinit(cell, corner):
@@ -627,6 +650,7 @@ def characterise(cell_name, corner_name, netlist, kit=KIT, workers=None, runs_ro
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharacteriseError(f"{where(cell_name, corner_name)}: no netlist at {netlist}")
+    check_ports(cell, netlist, corner_name)
     spiceinit = kit_spiceinit(cell_name, corner_name)
     folder = Path(runs_root or ROOT / "build" / "characterise") / corner.name / cell.name
 
