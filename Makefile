@@ -1,11 +1,13 @@
 PYTHON := .venv/bin/python
-CELLS := vireo_mcml_buf_1
+MCML_CELLS := vireo_mcml_buf_1
+FILL_CELLS := vireo_fill_1 vireo_fill_2
+CELLS := $(MCML_CELLS) $(FILL_CELLS)
 CORNERS := tt ss ff
 CONFIG := signoff/vireo.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := build/lef/vireo_dh.lef $(CELLS:%=build/lef/%.lef)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(MCML_CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/%/vireo_mcml.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard vireo/*.py vireo/*/*.py)
@@ -42,11 +44,11 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 # characterisation, one corner a target
 lib: $(LIBERTY)
 build/lib/%/vireo_mcml.lib: $(EXTRACTED) build/lef/vireo_mcml_buf_1.lef benches/bias_standin.spice signoff/vireo.limits.toml $(SOURCES) | env
-	$(PYTHON) -m vireo.characterise --corner $* --out $@ $(CELLS)
+	$(PYTHON) -m vireo.characterise --corner $* --out $@ $(MCML_CELLS)
 
 verilog: $(VERILOG)
 $(VERILOG) &: build/lib/tt/vireo_mcml.lib $(SOURCES) | env
-	$(PYTHON) -m vireo.verilog --lib $< --out build/verilog
+	$(PYTHON) -m vireo.verilog --lib $< --out build/verilog --fill $(FILL_CELLS)
 
 # committed views from a fresh build
 views: all

@@ -2,6 +2,7 @@
 // Specify delays: Liberty corner tt, slew 10 ps (the index's first), load 4 fF
 // (the standard load), in ps.
 `timescale 1ps/1ps
+`celldefine
 module vireo_mcml_buf_1 (A, A_N, X, X_N, VBN, VBP);
   input A;
   input A_N;
@@ -18,3 +19,4 @@ module vireo_mcml_buf_1 (A, A_N, X, X_N, VBN, VBP);
     (A => X_N) = (67.19, 60.75);
   endspecify
 endmodule
+`endcelldefine

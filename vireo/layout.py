@@ -2,12 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from vireo import frame, mcml_buf, schematic, tech
+from vireo import fill, frame, mcml_buf, schematic, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
 GENERATORS = {
     mcml_buf.CELL: mcml_buf.draw,
+    **{cell: fill.draw for cell in fill.SITES},
 }
 
 FAILURES = (mcml_buf.LayoutError, schematic.SchematicError, tech.TechError, frame.FrameError)

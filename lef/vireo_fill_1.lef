@@ -1,0 +1,36 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO vireo_fill_1
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN vireo_fill_1 0 0 ;
+  SIZE 0.48 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE vireo_dh ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 0.48 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.48 0.22 ;
+    END
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.34 0.48 7.78 ;
+    END
+  END VSS
+END vireo_fill_1
+
+END LIBRARY
