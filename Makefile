@@ -11,10 +11,11 @@ EXTRACTED := $(MCML_CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/%/vireo_mcml.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(wildcard vireo/*.py vireo/*/*.py)
+BLOCK := build/block/vireo_demo
 
-.PHONY: all env gds lef extracted lib verilog views test signoff clean
+.PHONY: all env gds lef extracted lib verilog block views test signoff clean
 
-all: gds lef extracted lib verilog
+all: gds lef extracted lib verilog block
 
 # python environment
 env: .venv/requirements.stamp
@@ -50,6 +51,18 @@ verilog: $(VERILOG)
 $(VERILOG) &: build/lib/tt/vireo_mcml.lib $(SOURCES) | env
 	$(PYTHON) -m vireo.verilog --lib $< --out build/verilog --fill $(FILL_CELLS)
 
+# demonstrator block
+block: $(BLOCK).odb $(BLOCK).def $(BLOCK).gds
+
+$(BLOCK).v: block/vireo_demo.py $(SOURCES) $(CELLS:%=cells/%.spice) $(CELLS:%=lef/%.lef) | env
+	$(PYTHON) -m block.vireo_demo --out $@
+
+$(BLOCK).odb $(BLOCK).def &: $(BLOCK).v $(LEF) block/flow.tcl
+	scripts/timed place-and-route openroad -no_splash -exit block/flow.tcl
+
+$(BLOCK).gds: $(BLOCK).def $(GDS) $(LEF) block/stream.py | env
+	$(PYTHON) block/stream.py $< --out $@
+
 # committed views from a fresh build
 views: all
 	cp build/lef/*.lef lef/
@@ -59,9 +72,10 @@ views: all
 # tests and sign-off
 test: env
 	scripts/timed pytest $(PYTHON) -m pytest -q tests
-	rm -rf build/gds build/lef build/extracted build/lib build/verilog
+	rm -rf build/gds build/lef build/extracted build/lib build/verilog build/block
 	scripts/timed gds-lef-extraction $(MAKE) gds lef extracted
 	scripts/timed characterisation $(MAKE) lib verilog
+	$(MAKE) block
 	scripts/timed signoff-run signoff run $(CONFIG)
 
 signoff:
