@@ -64,11 +64,14 @@ The proxy and bench runs below used the buffer as first drawn, with 0.5 um loads
    * - mcml_buf bench at tt, 3 temperatures and the IREF study, 9 runs
      - ``/usr/bin/time taskset -c 4,5 signoff sim signoff/vireo.toml mcml_buf --corner tt``
      - 55 s (102 s of CPU, about 11 s a run)
+   * - Place and route of vireo_demo, 20 cells (4 vireo_mcml_buf_1 and 16 fill) in 2 rows, three runs
+     - ``/usr/bin/time taskset -c 2,3 openroad -no_splash -exit block/flow.tcl``
+     - 2.1 to 2.7 s
 
 A whole CI run
 --------------
 
-A clean clone of commit 53314b3 ran ``.ci/run`` held to two cores, with an empty HOME, as ``HOME=$(mktemp -d) taskset -c 0,1 .ci/run``. It ended in 7 minutes 2 seconds with SIGNOFF OPEN. These are the step times it printed, against the budget lines they fall under.
+A clean clone of commit 250e457 ran ``.ci/run`` held to two cores, with an empty HOME, as ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``. It ended in 5 minutes 8 seconds with SIGNOFF OPEN. These are the step times it printed, against the budget lines they fall under.
 
 .. list-table::
    :header-rows: 1
@@ -78,19 +81,22 @@ A clean clone of commit 53314b3 ran ``.ci/run`` held to two cores, with an empty
      - Time
      - Budget line
    * - environment (venv and pinned packages)
-     - 81 s
+     - 54 s
      - Environment and pytest, 3 min
    * - pytest
-     - 17 s
+     - 19 s
      - Environment and pytest, 3 min
    * - GDS, LEF and extraction
-     - 12 s
+     - 22 s
      - GDS, LEF, extraction, 3 min
    * - characterisation, tt, ss and ff
-     - 118 s
+     - 59 s
      - Characterisation, 12 min
-   * - signoff run (DRC 56 s, abutment 32 s, logic 41 s, arcs 71 s, spec 192 s, checks side by side)
-     - 194 s
+   * - place and route of vireo_demo
+     - 2 s
+     - Block place and route, 4 min
+   * - signoff run (DRC 44 s, abutment 47 s, routed 32 s, logic 19 s, arcs 65 s, spec 150 s, checks side by side)
+     - 152 s
      - the three signoff lines, 30 min
 
 What the figures mean
@@ -100,4 +106,4 @@ At the characteriser's 1 ps step the adder bench does not fit. One proxy run tak
 
 The adder bench judges errors, the least swing, a delay limit of 1500 ps and a DC leakage, none of which needs the 1 ps step that the characteriser keeps for its 2 ps arc tolerance. On the proxy a 10 ps step moves the delay through 105 stages by 0.03 % and leaves the swing unchanged, in a seventh of the time. The adder bench is therefore to bound its step at 10 ps and its vector list at 72 ns. Its three corners then take about 7 minutes on two cores, and the mcml_buf bench adds about 3 minutes for all its rows at three corners, which leaves about 2 minutes of the spec step's 12 for the later single-cell benches and the fault. That margin is thin, so each new bench states its run time when it is added.
 
-One small cell takes 20 s of DRC, most of it the fixed cost of loading the deck three times. The cost of the abutment pairs and of the routed block is still to be measured, once they exist.
+One small cell takes 20 s of DRC, most of it the fixed cost of loading the deck three times. With the two fill cells beside the buffer, DRC of the three cells took 44 s and the abutment pairs 47 s. The routed check of vireo_demo, DRC and LVS of 20 cells, took 32 s, and its place and route 2 s. Both grow with the block, which will hold the adder and every other row cell.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from vireo import frame, schematic, tech
+from vireo import fill, frame, schematic, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -20,11 +20,11 @@ PORTS = {
         "VDD": ("INOUT", "POWER"),
         "VSS": ("INOUT", "GROUND"),
     },
-    **{cell: {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")} for cell in ("vireo_fill_1", "vireo_fill_2")},
+    **{cell: {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")} for cell in fill.SITES},
 }
 
 # the placer's filler cells
-SPACERS = {"vireo_fill_1", "vireo_fill_2"}
+SPACERS = set(fill.SITES)
 
 # pins that abut from cell to cell rather than being routed
 ABUTTED = {"VDD", "VSS", "VBN", "VBP"}
@@ -142,7 +142,8 @@ def macro(cell, gds, schematic_path=None, kit=tech.KIT):
             if not name or metal not in labels[name]:
                 obstruction[metal] += l2n.shapes_of_net(net, drawn[metal], True)
 
-    lines = [f"MACRO {cell}", "  CLASS CORE SPACER ;" if cell in SPACERS else "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell} 0 0 ;",
+    lines = [f"MACRO {cell}", f"  CLASS CORE{' SPACER' if cell in SPACERS else ''} ;", "  ORIGIN 0 0 ;",
+             f"  FOREIGN {cell} 0 0 ;",
              f"  SIZE {number(box.width())} BY {number(box.height())} ;",
              "  SYMMETRY X Y ;", f"  SITE {frame.SITE} ;"]
     for port in ports:
