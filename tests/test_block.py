@@ -155,12 +155,13 @@ def routed(tmp_path_factory):
     netlist = folder / "vireo_demo.v"
     netlist.write_text(vireo_demo.build(2))
     result = flow(folder, netlist)
-    assert result.returncode == 0, result.stderr[-2000:]
-    return (folder / "out/vireo_demo.def").read_text(), result.stdout
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return folder / "out/vireo_demo.def", result.stdout
 
 
 def test_flow_places_fill_in_every_gap(routed):
-    def_text, stdout = routed
+    def_path, stdout = routed
+    def_text = def_path.read_text()
     masters = re.findall(r"^    - \S+ (\w+) .*\+ (?:PLACED|FIRM|FIXED) ", def_text, flags=re.M)
     assert masters.count("vireo_mcml_buf_1") == 2
     assert "vireo_fill_2" in masters
@@ -174,7 +175,7 @@ def test_flow_places_fill_in_every_gap(routed):
 
 
 def test_rails_follow_the_frame(routed):
-    def_text, _stdout = routed
+    def_text = routed[0].read_text()
     rows = [int(y) for y in re.findall(r"^ROW \S+ vireo_dh \d+ (\d+) ", def_text, flags=re.M)]
     height = fr.nm(fr.HEIGHT)
     edges = sorted(set(rows) | {max(rows) + height})
@@ -188,7 +189,7 @@ def test_rails_follow_the_frame(routed):
 
 
 def test_straps_of_the_two_nets_are_apart(routed):
-    def_text, _stdout = routed
+    def_text = routed[0].read_text()
     straps = {net: {p[2][0][0] for p in special_wires(def_text, net) if p[0] == "Metal2"} for net in ("VDD", "VSS")}
     assert straps["VDD"] and straps["VSS"]
     assert not straps["VDD"] & straps["VSS"]
@@ -197,7 +198,7 @@ def test_straps_of_the_two_nets_are_apart(routed):
 
 
 def test_block_pins(routed):
-    def_text, _stdout = routed
+    def_text = routed[0].read_text()
     pins = set(re.findall(r"^    - (\w+) \+ NET", def_text, flags=re.M))
     assert {"A", "A_N", "VBN", "VBP", "X", "X_N", "VDD", "VSS"} <= pins
 
@@ -243,10 +244,10 @@ def stream(tmp_path, def_path, gds_dir):
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
-def test_stream_needs_each_cell_gds(tmp_path):
-    result = stream(tmp_path, CASES / "vireo_demo_placed.def", tmp_path)
+def test_stream_needs_each_cell_gds(tmp_path, routed):
+    result = stream(tmp_path, routed[0], tmp_path)
     assert result.returncode == 1
-    assert "vireo_mcml_buf_1.gds: not found, and" in result.stderr
+    assert re.search(r"vireo_\w+\.gds: not found, and .*vireo_demo.def places vireo_\w+", result.stderr)
     assert not (tmp_path / "out.gds").exists()
 
 
@@ -256,19 +257,24 @@ def test_stream_needs_the_def(tmp_path):
     assert "none.def: not found" in result.stderr
 
 
-def test_stream_takes_the_cell_from_our_gds(tmp_path):
+def test_stream_takes_each_cell_from_our_gds(tmp_path, routed):
     gds_dir = tmp_path / "gds"
-    built = layout.build("vireo_mcml_buf_1", gds_dir / "vireo_mcml_buf_1.gds")
-    result = stream(tmp_path, CASES / "vireo_demo_placed.def", gds_dir)
+    built = {cell: layout.build(cell, gds_dir / f"{cell}.gds")
+             for cell in ("vireo_mcml_buf_1", "vireo_fill_1", "vireo_fill_2")}
+    result = stream(tmp_path, routed[0], gds_dir)
     assert result.returncode == 0, result.stderr
     ly = db.Layout()
     ly.read(str(tmp_path / "out.gds"))
-    own = db.Layout()
-    own.read(str(built))
-    placed = ly.cell("vireo_mcml_buf_1")
-    for index in own.layer_indexes():
-        info = own.get_info(index)
-        theirs = db.Region(placed.begin_shapes_rec(ly.layer(info)))
-        assert (theirs ^ db.Region(own.top_cell().begin_shapes_rec(index))).is_empty(), info
-    (instance,) = list(ly.cell("vireo_demo").each_inst())
-    assert instance.trans.disp == db.Vector(960, 1680)
+    for cell, path in built.items():
+        own = db.Layout()
+        own.read(str(path))
+        placed = ly.cell(cell)
+        for index in own.layer_indexes():
+            info = own.get_info(index)
+            theirs = db.Region(placed.begin_shapes_rec(ly.layer(info)))
+            assert (theirs ^ db.Region(own.top_cell().begin_shapes_rec(index))).is_empty(), (cell, info)
+    components = re.findall(r"^    - \S+ (\w+) ", routed[0].read_text(), flags=re.M)
+    # the router's vias stream as cells of their own
+    placed = [instance.cell.name for instance in ly.cell("vireo_demo").each_inst()
+              if not instance.cell.name.startswith("VIA_")]
+    assert sorted(placed) == sorted(components)
