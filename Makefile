@@ -54,8 +54,8 @@ $(VERILOG) &: build/lib/tt/vireo_mcml.lib $(SOURCES) | env
 # demonstrator block
 block: $(BLOCK).odb $(BLOCK).def $(BLOCK).gds
 
-$(BLOCK).v: block/vireo_demo.py $(SOURCES) $(CELLS:%=cells/%.spice) $(CELLS:%=lef/%.lef) | env
-	$(PYTHON) -m block.vireo_demo --out $@
+$(BLOCK).v: block/vireo_demo.py $(SOURCES) $(CELLS:%=cells/%.spice) $(LEF) | env
+	$(PYTHON) -m block.vireo_demo --lef-dir build/lef --out $@
 
 $(BLOCK).odb $(BLOCK).def &: $(BLOCK).v $(LEF) block/flow.tcl
 	scripts/timed place-and-route openroad -no_splash -exit block/flow.tcl

@@ -113,9 +113,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m block.vireo_demo", description=f"Write the netlist of {TOP}.")
     parser.add_argument("--out", required=True, help="Verilog file to write")
     parser.add_argument("--buffers", type=int, default=LANE_BUFFERS, help="buffers in the MCML lane")
+    parser.add_argument("--lef-dir", type=Path, default=ROOT / "lef", help="cell LEF, for pin directions")
     args = parser.parse_args(argv)
     try:
-        text = build(args.buffers)
+        text = build(args.buffers, lef_dir=args.lef_dir)
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -84,6 +84,11 @@ def test_empty_lane(tmp_path, capsys):
     assert not (tmp_path / "x.v").exists()
 
 
+def test_lef_folder_from_the_command_line(tmp_path, capsys):
+    assert vireo_demo.main(["--out", str(tmp_path / "x.v"), "--lef-dir", str(tmp_path)]) == 1
+    assert "vireo_mcml_buf_1 has no LEF" in capsys.readouterr().err
+
+
 def test_missing_lef(tmp_path):
     with pytest.raises(vireo_demo.NetlistError, match="vireo_mcml_buf_1 has no LEF"):
         vireo_demo.build(lef_dir=tmp_path)
