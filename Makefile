@@ -47,9 +47,11 @@ lib: $(LIBERTY)
 build/lib/%/vireo_mcml.lib: $(EXTRACTED) build/lef/vireo_mcml_buf_1.lef benches/bias_standin.spice signoff/vireo.limits.toml $(SOURCES) | env
 	$(PYTHON) -m vireo.characterise --corner $* --out $@ $(MCML_CELLS)
 
+# One run writes every model. Rules that write several files are pattern rules, because every
+# GNU make runs a pattern rule once for all its targets, while grouped targets (&:) need make 4.3.
 verilog: $(VERILOG)
-$(VERILOG) &: build/lib/tt/vireo_mcml.lib $(SOURCES) | env
-	$(PYTHON) -m vireo.verilog --lib $< --out build/verilog --fill $(FILL_CELLS)
+$(addprefix build/%/,$(CELLS:=.v)): build/lib/tt/vireo_mcml.lib $(SOURCES) | env
+	$(PYTHON) -m vireo.verilog --lib $< --out build/$* --fill $(FILL_CELLS)
 
 # demonstrator block
 block: $(BLOCK).odb $(BLOCK).def $(BLOCK).gds
@@ -57,7 +59,7 @@ block: $(BLOCK).odb $(BLOCK).def $(BLOCK).gds
 $(BLOCK).v: block/vireo_demo.py $(SOURCES) $(CELLS:%=cells/%.spice) $(LEF) | env
 	$(PYTHON) -m block.vireo_demo --lef-dir build/lef --out $@
 
-$(BLOCK).odb $(BLOCK).def &: $(BLOCK).v $(LEF) block/flow.tcl
+build/block/%.odb build/block/%.def: build/block/%.v $(LEF) block/flow.tcl
 	scripts/timed place-and-route openroad -no_splash -exit block/flow.tcl
 
 $(BLOCK).gds: $(BLOCK).def $(GDS) $(LEF) block/stream.py | env
@@ -71,10 +73,11 @@ views: all
 
 # tests and sign-off
 test: env
-	scripts/timed pytest $(PYTHON) -m pytest -q tests
-	rm -rf build/gds build/lef build/extracted build/lib build/verilog build/block
+	scripts/timed pytest $(PYTHON) -m pytest -q -m "not built" tests
+	rm -rf build/gds build/lef build/extracted build/lib build/verilog build/block build/chain
 	scripts/timed gds-lef-extraction $(MAKE) gds lef extracted
 	scripts/timed characterisation $(MAKE) lib verilog
+	scripts/timed pytest-built $(PYTHON) -m pytest -q -m built tests
 	$(MAKE) block
 	scripts/timed signoff-run signoff run $(CONFIG)
 

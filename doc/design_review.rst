@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the architecture found eleven cases, R1 to R11. This table records, for each, the case that fails, how severe it is, what the design does about it and which test or run covers it. Figures for the buffer come from a whole ``signoff run signoff/vireo.toml`` on the extracted layout (its spec/values.csv). Where the part is not built yet, the last column names the stage of the architecture's order of work that adds the cover, and signoff/pending holds a row for it.
+The design review of the architecture found eleven cases, R1 to R11. This table records, for each, the case that fails, how severe it is, what the design does about it and which test or run covers it. Figures for the buffer come from the spec/values.csv of a whole ``signoff run signoff/vireo.toml`` of commit 12a9896 on the extracted layout. A run of the spec check alone at commit 5312d80 gave the same figures, and the swings of case 5 by temperature come from that run. Where the part is not built yet, the last column names the stage of the architecture's order of work that adds the cover, and signoff/pending holds a row for it.
 
 .. list-table::
    :header-rows: 1
@@ -99,5 +99,30 @@ A second reading of the plan and the specification raised five more cases. Four 
      - Not built yet (stage 6).
    * - 5
      - The tail may be set to 40 uA, but the cells were sized and tested at 20 uA.
-     - The mcml_buf bench takes IREF as a parameter and project rows hold the locked limits at 10 and 40 uA. At 40 uA delay and rate pass, but at ss VBP would have to go below 0 V and the swing ends at 0.54 to 0.57 V. At 10 uA the tail mirror gives 8.9 to 9.6 uA at ss. A triode PMOS load that must keep VBP above about 0.1 V cannot span a 4 to 1 current range, so we sized the loads for the binding rows at 20 uA. Wider loads would hold 40 uA but slow the 20 uA rows further.
+     - The mcml_buf bench takes IREF as a parameter and project rows hold the locked limits at 10 and 40 uA. At 40 uA delay and rate pass. At ss VBP would have to go below 0 V and stays at 0 V at all three temperatures, so the swing ends at 0.536 to 0.540 V at -40 C and 0.560 to 0.569 V at 27 C, above the row's upper limit, and at 0.475 to 0.487 V at 125 C, inside it. At 10 uA the tail mirror gives 8.9 to 9.6 uA at ss. A triode PMOS load that must keep VBP above about 0.1 V cannot span a 4 to 1 current range, so we sized the loads for the binding rows at 20 uA. Wider loads would hold 40 uA but slow the 20 uA rows further.
      - Still open, listed as mcml_swing_iref and mcml_tail_iref, and plan:case:rbias_40ua for the bias benches.
+
+Second design review
+--------------------
+
+The second design review read the change that brought the first cell, with its measurements, a second simulation of the buffer outside the project and a probe of its Liberty in OpenSTA. This table holds its findings on the Liberty of vireo_mcml, M4 and S2. Their failing cases give the review's own figures. signoff times single arcs only, so whole paths are ours to test, and a project test of a chain covers both findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M4
+     - An input slew spanned 15 % of the input's own 0.30 V swing (45 mV) and an output slew 15 % of VDD (180 mV). OpenSTA hands each output slew unchanged to the next cell's input, so every stage read about four times slower than it is. On three vireo_mcml_buf_1 in a chain OpenSTA gave path delays of -108 ps rising and 419 ps falling, where ngspice on the same extracted cells gave 111 and 119 ps.
+     - high
+     - Delay and slew thresholds of vireo_mcml are percentages of each pin's own swing, at inputs and outputs alike. With the input swing of S2, an output slew then spans the same voltages as the slew of the input it drives. doc/liberty.rst gives the thresholds. signoff's arcs check accepts output figures taken this way for outputs with stated levels.
+     - tests/test_chain.py times a chain of three vireo_mcml_buf_1 in OpenSTA with the built Liberty and simulates the same chain of extracted cells in ngspice at tt and ss, on both edges. The path delays must agree within 10 % and the last stage's slew within 15 %.
+   * - S2
+     - The tables drove each input across 0.30 V while the buffer's outputs swing 0.36 to 0.44 V, so a percentage threshold falls at one voltage on an output and at another on the input it drives. Moving the delay threshold by 50 mV moved the buffer's fall delay by 36 of 68 ps.
+     - high
+     - Each input of vireo_mcml is characterised across the swing that the replica holds on MCML outputs at every corner and load, so a threshold on an output and on the input it drives is the same voltage. The least guaranteed swing stays the bound on output levels in the logic check, as under R10. doc/liberty.rst states the input swing.
+     - tests/test_chain.py, as for M4.

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from vireo import characterise as ch
+from vireo.thresholds import DELAY_SHARE, SLEW_LOWER, SLEW_UPPER
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -89,32 +90,37 @@ def test_lef_of_another_cell_fails():
 
 
 def test_missing_lef_fails(tmp_path):
-    with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1: no LEF"):
+    with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1: no LEF at build/lef/vireo_mcml_buf_1.lef"):
         ch.area(CELL, root=tmp_path)
 
 
-def test_built_lef_comes_before_committed(tmp_path):
-    for folder, source in (("build/lef", "lef_buf_size.lef"), ("lef", "lef_buf_no_size.lef")):
-        (tmp_path / folder).mkdir(parents=True)
-        shutil.copy(CASES / source, tmp_path / folder / f"{CELL}.lef")
+def test_committed_lef_does_not_stand_in_for_the_built_one(tmp_path):
+    (tmp_path / "lef").mkdir()
+    shutil.copy(CASES / "lef_buf_size.lef", tmp_path / "lef" / f"{CELL}.lef")
+    with pytest.raises(ch.CharacteriseError, match="no LEF at build/lef/vireo_mcml_buf_1.lef"):
+        ch.area(CELL, root=tmp_path)
+
+
+def test_area_from_the_built_lef(tmp_path):
+    (tmp_path / "build" / "lef").mkdir(parents=True)
+    shutil.copy(CASES / "lef_buf_size.lef", tmp_path / "build" / "lef" / f"{CELL}.lef")
     assert ch.area(CELL, root=tmp_path) == (pytest.approx(18.144), f"build/lef/{CELL}.lef")
 
 
 # thresholds and the input edge
 
-@pytest.mark.parametrize("corner, delay, low, high", [
-    ("tt", 87.5, 80.0, 95.0),
-    ("ss", 86.111, 77.778, 94.444),
-    ("ff", 88.636, 81.818, 95.455),
-])
-def test_thresholds_are_fixed_below_vdd(corner, delay, low, high):
+@pytest.mark.parametrize("corner, low", [("tt", 0.8), ("ss", 0.72), ("ff", 0.88)])
+def test_inputs_swing_over_a_third_of_vdd(corner, low):
     levels = ch.Levels(ch.CORNERS[corner].vdd)
-    assert levels.vdd - levels.delay == pytest.approx(0.15)
-    assert levels.vdd - levels.slew_low == pytest.approx(0.24)
-    assert levels.vdd - levels.slew_high == pytest.approx(0.06)
-    assert levels.percent(levels.delay) == pytest.approx(delay, abs=1e-3)
-    assert levels.percent(levels.slew_low) == pytest.approx(low, abs=1e-3)
-    assert levels.percent(levels.slew_high) == pytest.approx(high, abs=1e-3)
+    assert levels.low == pytest.approx(low)
+    assert levels.input_delay == pytest.approx(low + DELAY_SHARE * (levels.vdd - low))
+    assert levels.vdd - levels.zero == pytest.approx(0.30)
+    assert levels.vdd - levels.one == pytest.approx(0.03)
+
+
+def crossing(points, level):
+    (_, _), (t0, v0), (t1, v1) = points
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -122,23 +128,20 @@ def test_pin_and_complement_cross_the_delay_share_together(rising):
     levels = ch.Levels(1.2)
     cross, ramp = 300e-12, 200e-12
     pin, complement = levels.edge(rising, cross, ramp)
-    threshold = levels.input_delay
-    assert threshold == pytest.approx(levels.delay)
-
-    def crossing(points):
-        (_, _), (t0, v0), (t1, v1) = points
-        return t0 + (threshold - v0) / (v1 - v0) * (t1 - t0)
-
-    assert crossing(pin) == pytest.approx(cross)
-    assert crossing(complement) == pytest.approx(cross)
-    assert pin[-1][1] == pytest.approx(1.2 if rising else 0.9)
-    assert complement[-1][1] == pytest.approx(0.9 if rising else 1.2)
+    assert crossing(pin, levels.input_delay) == pytest.approx(cross)
+    assert crossing(complement, levels.input_delay) == pytest.approx(cross)
+    assert pin[-1][1] == pytest.approx(1.2 if rising else 0.8)
+    assert complement[-1][1] == pytest.approx(0.8 if rising else 1.2)
     assert pin[2][0] - pin[1][0] == pytest.approx(ramp)
 
 
-def test_ramp_spans_the_slew_points_of_the_input_swing():
+def test_input_slew_spans_the_slew_points_of_the_swing():
     levels = ch.Levels(1.2)
-    assert 10e-12 / levels.span == pytest.approx(66.667e-12, rel=1e-4)
+    ramp = 30e-12 / levels.span
+    pin, _ = levels.edge(True, 300e-12, ramp)
+    lower, upper = levels.input_level(SLEW_LOWER), levels.input_level(SLEW_UPPER)
+    assert crossing(pin, upper) - crossing(pin, lower) == pytest.approx(30e-12)
+    assert upper - lower == pytest.approx((SLEW_UPPER - SLEW_LOWER) * 0.4)
 
 
 # decks
@@ -146,16 +149,20 @@ def test_ramp_spans_the_slew_points_of_the_input_swing():
 def test_timing_deck_sweeps_the_table_in_one_run():
     deck, names = ch.timing_deck(BUFFER, TT, True)
     assert len(re.findall(r"^\s*tran ", deck, re.MULTILINE)) == 1
-    assert "foreach slew 1e-11 3e-11 7e-11 1.5e-10 3e-10" in deck
-    assert "foreach load 1e-15 2e-15 4e-15 6e-15 9e-15" in deck
+    assert f"foreach slew {' '.join(f'{s * 1e-12:g}' for s in BUFFER.slews_ps)}" in deck
+    assert f"foreach load {' '.join(f'{c * 1e-15:g}' for c in BUFFER.loads_ff)}" in deck
     assert "alterparam slew=$slew" in deck and "reset" in deck
     assert "tran 1e-12 $&stop 0 1e-12" in deck
     assert ".option seed=1" in deck and "set num_threads=1" in deck
     assert ".lib cornerMOSlv.lib mos_tt" in deck
     assert "XBIAS VBN VBP VDDB VSS vireo_bias_standin" in deck
     assert "VDDB VDDB 0 1.2" in deck
-    assert "meas tran delay_x trig v(a) val=1.05 rise=1 targ v(x) val=1.05 rise=1" in deck
-    assert "meas tran delay_x_n trig v(a) val=1.05 rise=1 targ v(x_n) val=1.05 fall=1" in deck
+    trigger = f"trig v(a) val={ch.Levels(1.2).input_delay:.6g} rise=1"
+    assert f"meas tran delay_x {trigger} targ v(x) val=$&middle_x rise=1" in deck
+    assert f"meas tran delay_x_n {trigger} targ v(x_n) val=$&middle_x_n fall=1" in deck
+    assert f"let middle_x = start_x + {DELAY_SHARE:g}*(final_x - start_x)" in deck
+    assert f"let middle_x_n = final_x_n + {DELAY_SHARE:g}*(start_x_n - final_x_n)" in deck
+    assert "meas tran slew_x_n trig v(x_n) val=$&upper_x_n fall=1 targ v(x_n) val=$&lower_x_n fall=1" in deck
     assert "delay_x" in names and "charge_vdd" in names
 
 
@@ -303,7 +310,7 @@ def test_pin_charge_limit(charge, fails):
             check()
     else:
         _, capacitance = check()
-        assert capacitance["A"]["rise"] == pytest.approx(1e-21 / 0.3 * 1e15)
+        assert capacitance["A"]["rise"] == pytest.approx(1e-21 / 0.4 * 1e15)
 
 
 @pytest.mark.parametrize("cap, fails", [(0.0, True), (1e-20, False)])
@@ -316,8 +323,8 @@ def test_bias_capacitance_limit(cap, fails):
         check()
 
 
-def test_capacitance_is_charge_over_the_least_swing():
-    _, capacitance = ch.statics(BUFFER, TT, static_records(charge=-2.76e-16))
+def test_capacitance_is_charge_over_the_input_swing():
+    _, capacitance = ch.statics(BUFFER, TT, static_records(charge=-3.68e-16))
     assert capacitance["A"] == {"rise": pytest.approx(0.92), "fall": pytest.approx(0.92)}
     assert capacitance["VBP"]["rise"] == pytest.approx(8.0)
 
@@ -348,8 +355,15 @@ def test_internal_energy_by_hand():
     # 1 uA more than the static 19.41 uA for 100 ps, on 1.2 V, less the rising load's 3 fF x 1.2^2
     values = point_values(cross=1e-10, last=1e-9, current_start=-19.41e-6, current_final=-19.41e-6,
                           charge_vdd=-(19.41e-6 * 1e-9 + 1e-6 * 1e-10))
-    energy = ch.internal_energy(values, 1.2, 3e-15)
-    assert energy == pytest.approx(1.2 * 1e-16 - 3e-15 * 1.44, rel=1e-6)
+    energy_fj = ch.internal_energy(values, 1.2, 3e-15) * 1e15
+    assert energy_fj == pytest.approx(0.12 - 4.32, abs=1e-3)
+
+
+def test_static_current_of_each_state_is_taken_on_its_side_of_the_crossing():
+    # 19 uA until the crossing at 0.5 ns, 21 uA after it, to 2 ns, and nothing else
+    values = point_values(cross=0.5e-9, last=2e-9, current_start=-19e-6, current_final=-21e-6,
+                          charge_vdd=-(19e-6 * 0.5e-9 + 21e-6 * 1.5e-9))
+    assert ch.internal_energy(values, 1.2, 0.0) * 1e15 == pytest.approx(0.0, abs=1e-3)
 
 
 def test_energy_is_booked_on_the_first_output_only():
@@ -361,6 +375,32 @@ def test_energy_is_booked_on_the_first_output_only():
     assert "energy" not in result["X_N"]["rise"]
     assert result["X"]["rise"]["delay"] == [[pytest.approx(56.0)]]
     assert result["X_N"]["fall"]["delay"] == [[pytest.approx(63.0)]]
+
+
+def edge_records(rising, delay_x, delay_x_n):
+    high, low = 1.194, 0.846
+    x_levels = dict(start_x=low, final_x=high) if rising else dict(start_x=high, final_x=low)
+    x_n_levels = dict(start_x_n=high, final_x_n=low) if rising else dict(start_x_n=low, final_x_n=high)
+    return {ch.point_label(10.0, 4.0): point_values(delay_x=delay_x, delay_x_n=delay_x_n, **x_levels, **x_n_levels)}
+
+
+def test_each_edge_lands_under_its_own_table():
+    # X rises in 40 ps and falls in 90 ps; X_N falls in 45 ps as A rises and rises in 85 ps as A falls
+    result = ch.tables(one_point(), TT, {True: [edge_records(True, 40e-12, 45e-12)],
+                                         False: [edge_records(False, 90e-12, 85e-12)]})
+    assert result["X"]["rise"]["delay"] == [[pytest.approx(40.0)]]
+    assert result["X"]["fall"]["delay"] == [[pytest.approx(90.0)]]
+    assert result["X_N"]["fall"]["delay"] == [[pytest.approx(45.0)]]
+    assert result["X_N"]["rise"]["delay"] == [[pytest.approx(85.0)]]
+
+
+def test_output_that_stops_short_of_its_level_fails():
+    # X rises 0.154 V short of VDD - 0.03 V, with a delay and slew that look sound
+    records = {ch.point_label(10.0, 4.0): point_values(final_x=1.016)}
+    falling = edge_records(False, 90e-12, 85e-12)
+    with pytest.raises(ch.CharacteriseError, match="X rise at slew 10 ps, load 4 fF: high level 1.0160 V "
+                                                   "is below VDD - 0.03 V"):
+        ch.tables(one_point(), TT, {True: [records], False: [falling]})
 
 
 # ngspice runs
@@ -392,34 +432,36 @@ def test_delay_against_hand_calculation(tmp_path):
         times (1 + 1.0 V / 0.708 V)^-0.5 = 0.644 at 1 V reverse: 0.111 fF
       XL2 gate overlap on VBP: 0.3 um x 17.52 fF/um2 (toxo 1.9704 nm) x 0.02525 um (lov) = 0.133 fF
       XM2 gate overlap to A_N: 0.4 um x 15.41 fF/um2 (toxo 2.2404 nm) x 0.02942 um = 0.181 fF,
-        Miller factor (0.35 V + 0.30 V) / 0.35 V = 1.86: 0.337 fF
-      so C = 4 fF + 0.708 fF and tau = 20 kOhm x 4.708 fF = 94.2 ps.
-    A step from the differential crossing takes X to VDD - 0.15 V in ln(0.40/0.15) tau = 0.981 tau
-    rising and ln(0.40/0.25) tau = 0.470 tau falling: 68.3 ps on average.
+        Miller factor (0.35 V + 0.40 V) / 0.35 V = 2.14: 0.388 fF
+      so C = 4 fF + 0.760 fF and tau = 20 kOhm x 4.760 fF = 95.2 ps.
+    A step from the differential crossing takes X to its delay point, 65 % of its swing, in
+    ln(1/0.35) tau = 1.050 tau rising and ln(1/0.65) tau = 0.431 tau falling: 70.5 ps on average.
     The load is far from linear (velocity-saturated at the low level, triode near VDD), so the
-    estimate cannot order the two edges; the level check catches a swapped edge instead.
+    estimate cannot order the two edges; test_each_edge_lands_under_its_own_table and the level
+    check keep the edges apart instead.
     """
     tables = simulate_point(tmp_path)
     rise, fall = tables["X"]["rise"]["delay"][0][0], tables["X"]["fall"]["delay"][0][0]
-    hand = 0.5 * (0.981 + 0.470) * 20e3 * 4.708e-15 * 1e12
-    assert hand == pytest.approx(68.3, abs=0.1)
+    assert DELAY_SHARE == pytest.approx(0.65)
+    hand = 0.5 * (math.log(1 / 0.35) + math.log(1 / 0.65)) * 20e3 * 4.760e-15 * 1e12
+    assert hand == pytest.approx(70.5, abs=0.1)
     assert 0.8 < 0.5 * (rise + fall) / hand < 1.25
     assert tables["X_N"]["fall"]["delay"][0][0] == pytest.approx(fall, abs=2.0)
 
 
 def test_pin_capacitance_against_hand_calculation(tmp_path):
-    """Charge into A over 0.30 V at tt, against a hand estimate from XM1's size.
+    """Charge into A over its 0.40 V swing at tt, against a hand estimate from XM1's size.
 
     XM1 is 0.4 um by 0.13 um with Cox = 3.9 x 8.854e-12 / 2.2404 nm = 15.41 fF/um2 and
     lov = 29.42 nm. Its source sits on the tail, about 0.41 V, in both states, so the
-    gate goes from near threshold (0.49 V) to about 0.3 V of overdrive:
+    gate goes from below threshold to about 0.3 V of overdrive:
       channel in saturation, 2/3 x 15.41 x 0.4 x 0.13 = 0.534 fF
       source overlap, 0.4 um x 15.41 x 0.02942 = 0.181 fF
-      drain overlap with X_N falling 0.35 V as A rises 0.30 V, 0.181 fF x 0.65 / 0.30 = 0.393 fF
-    which is 1.108 fF.
+      drain overlap with X_N falling 0.35 V as A rises 0.40 V, 0.181 fF x 0.75 / 0.40 = 0.340 fF
+    which is 1.055 fF.
     """
-    hand = 2 / 3 * 15.41 * 0.4 * 0.13 + 0.4 * 15.41 * 0.02942 * (1 + 0.65 / 0.30)
-    assert hand == pytest.approx(1.108, abs=0.002)
+    hand = 2 / 3 * 15.41 * 0.4 * 0.13 + 0.4 * 15.41 * 0.02942 * (1 + 0.75 / 0.40)
+    assert hand == pytest.approx(1.055, abs=0.002)
     text = run_one(tmp_path, "static", ch.static_deck(BUFFER, TT))
     leakage, capacitance = ch.statics(BUFFER, TT, ch.parse_output(text, CELL, "tt", "static"))
     for edge in ("rise", "fall"):
@@ -430,13 +472,34 @@ def test_pin_capacitance_against_hand_calculation(tmp_path):
         assert value == pytest.approx(24000, rel=0.1)
 
 
+def test_bias_capacitance_against_hand_calculation(tmp_path):
+    """VBN and VBP at tt from the AC probe, against the gates on each.
+
+    VBN drives the tail, two fingers of 0.75 um by 0.5 um in saturation: 2/3 x 15.41 fF/um2
+    x 0.75 um2 = 7.70 fF of channel and four overlaps of 0.75 um x 29.42 nm x 15.41 fF/um2,
+    1.36 fF, which is 9.06 fF.
+    VBP drives the two loads, 0.3 um by 0.13 um in triode, where the whole channel counts:
+    2 x 17.52 fF/um2 (toxo 1.9704 nm) x 0.039 um2 = 1.37 fF, and four overlaps of 0.3 um x
+    25.25 nm x 17.52 fF/um2, 0.53 fF, which is 1.90 fF.
+    """
+    hand = {"VBN": 2 / 3 * 15.41 * 0.75 + 4 * 0.75 * 0.02942 * 15.41,
+            "VBP": 2 * 17.52 * 0.3 * 0.13 + 4 * 0.3 * 0.02525 * 17.52}
+    assert hand["VBN"] == pytest.approx(9.06, abs=0.01)
+    assert hand["VBP"] == pytest.approx(1.90, abs=0.01)
+    text = run_one(tmp_path, "static", ch.static_deck(BUFFER, TT))
+    _, capacitance = ch.statics(BUFFER, TT, ch.parse_output(text, CELL, "tt", "static"))
+    for name in ("VBN", "VBP"):
+        assert 0.7 < capacitance[name]["rise"] / hand[name] < 1.3, name
+
+
 def test_stuck_output_fails_with_cell_and_corner(tmp_path):
     deck, names = ch.timing_deck(one_point(), TT, True)
     records = ch.parse_output(run_one(tmp_path, "A rise", deck, CASES / "vireo_mcml_buf_1_stuck.spice"),
                               CELL, "tt", "A rise")
-    with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: A rise: point 1e-11 4e-15: "
-                                                   "measurement failed: delay_x"):
-        ch.require(records, "point", [ch.point_label(10.0, 4.0)], names, CELL, "tt", "A rise")
+    found = ch.require(records, "point", [ch.point_label(10.0, 4.0)], names, CELL, "tt", "A rise")
+    with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: X rise at slew 10 ps, load 4 fF: "
+                                                   "low level 1.2000 V is above VDD - 0.30 V"):
+        ch.tables(one_point(), TT, {True: [found], False: [found]})
 
 
 def test_ngspice_crash_fails(tmp_path):
@@ -464,6 +527,13 @@ def test_missing_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: PDK_ROOT is not set"):
         ch.kit_spiceinit(CELL, "tt")
+
+
+def test_energy_of_an_ideal_cell_with_a_known_supply_current(tmp_path):
+    # 1 fC on 1.2 V less 4 fF x 1.2^2 of the rising output; the 19 and 21 uA of the states are leakage
+    tables = simulate_point(tmp_path, CASES / "ideal_energy_cell.spice")
+    for edge in ("rise", "fall"):
+        assert tables["X"][edge]["energy"][0][0] == pytest.approx(1.2 - 5.76, abs=0.02)
 
 
 def test_energy_of_a_real_edge_is_near_minus_c_vdd_squared(tmp_path):

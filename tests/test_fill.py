@@ -68,7 +68,7 @@ def test_lef_is_a_spacer_with_supplies_only(drawn):
 
 def test_committed_lef_and_verilog(drawn):
     cell, path, _ly, _top = drawn
-    assert (ROOT / "lef" / f"{cell}.lef").read_text() == lef.macro(cell, path)
+    assert (ROOT / "lef" / f"{cell}.lef").read_text() == lef.macro(cell, path, gds_name=f"build/gds/{cell}.gds")
     assert (ROOT / "verilog" / f"{cell}.v").read_text() == verilog.fill_module(cell)
     assert f"module {cell} ();" in verilog.fill_module(cell)
 

@@ -6,11 +6,12 @@ from pathlib import Path
 import pytest
 
 from vireo import liberty, verilog
-from test_liberty import result
+from test_liberty import BUFFER, result
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 CELL = "vireo_mcml_buf_1"
+STANDARD = BUFFER.loads_ff.index(BUFFER.standard_load_ff)
 
 
 def write_library(folder, change=None, name="vireo_mcml.lib"):
@@ -34,24 +35,28 @@ def test_module_and_header(tmp_path):
 
 
 def test_specify_takes_the_first_slew_at_the_standard_load(tmp_path):
-    # the test tables are base + slew index x step + load index x step; the standard load is index 2
+    # the test tables are base + slew index x step + load index x step
+    rise_x, fall_x = 28.0 + 12.0 * STANDARD, 39.0 + 13.0 * STANDARD
+    rise_x_n, fall_x_n = 27.0 + 12.0 * STANDARD, 38.0 + 13.0 * STANDARD
     text = verilog.generate(write_library(tmp_path), tmp_path / "v")[0].read_text()
-    assert "(A => X) = (52.00, 65.00);" in text
-    assert "(A => X_N) = (51.00, 64.00);" in text
+    for related in ("A", "A_N"):
+        assert f"({related} => X) = ({rise_x:.2f}, {fall_x:.2f});" in text
+        assert f"({related} => X_N) = ({rise_x_n:.2f}, {fall_x_n:.2f});" in text
 
 
 def test_negative_entry_fails_naming_cell_and_corner(tmp_path):
     def negative(value):
-        value["tables"]["X"]["fall"]["delay"][0][2] = -0.01
-    with pytest.raises(verilog.VerilogError, match="vireo_mcml_buf_1 at tt: vireo_mcml_buf_1/X: fall delay -0.01 ps"):
+        value["tables"]["X"]["fall"]["delay"][0][STANDARD] = -0.01
+    with pytest.raises(verilog.VerilogError,
+                       match="vireo_mcml_buf_1 at tt: vireo_mcml_buf_1/X from A: fall delay -0.01 ps"):
         verilog.generate(write_library(tmp_path, negative), tmp_path / "v")
 
 
 def test_zero_entry_is_kept(tmp_path):
     def zero(value):
-        value["tables"]["X"]["fall"]["delay"][0][2] = 0.0
+        value["tables"]["X"]["fall"]["delay"][0][STANDARD] = 0.0
     text = verilog.generate(write_library(tmp_path, zero), tmp_path / "v")[0].read_text()
-    assert "(A => X) = (52.00, 0.00);" in text
+    assert f"(A => X) = ({28.0 + 12.0 * STANDARD:.2f}, 0.00);" in text
 
 
 def test_missing_library_fails(tmp_path):
@@ -74,8 +79,16 @@ def test_unknown_cell_fails(tmp_path):
 
 def test_index_without_the_standard_load_fails(tmp_path):
     path = write_library(tmp_path)
-    path.write_text(path.read_text().replace('index_2 ("1, 2, 4, 6, 9");', 'index_2 ("1, 2, 3, 6, 9");'))
+    loads = ", ".join(f"{load:g}" for load in BUFFER.loads_ff)
+    path.write_text(path.read_text().replace(f'index_2 ("{loads}");', f'index_2 ("{loads.replace("4", "5")}");'))
     with pytest.raises(verilog.VerilogError, match="cell_rise has no entry at slew 10, load 4"):
+        verilog.generate(path, tmp_path / "v")
+
+
+def test_output_timed_from_one_rail_only_fails(tmp_path):
+    path = write_library(tmp_path)
+    path.write_text(path.read_text().replace('related_pin : "A_N";', 'related_pin : "A";'))
+    with pytest.raises(verilog.VerilogError, match="vireo_mcml_buf_1/X is timed from A, A, expected A and A_N"):
         verilog.generate(path, tmp_path / "v")
 
 

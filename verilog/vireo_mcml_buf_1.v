@@ -15,8 +15,10 @@ module vireo_mcml_buf_1 (A, A_N, X, X_N, VBN, VBP);
   assign X_N = ~A;
 
   specify
-    (A => X) = (67.19, 60.75);
-    (A => X_N) = (67.19, 60.75);
+    (A => X) = (83.56, 54.43);
+    (A_N => X) = (83.56, 54.43);
+    (A => X_N) = (83.56, 54.43);
+    (A_N => X_N) = (83.56, 54.43);
   endspecify
 endmodule
 `endcelldefine

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vireo import liberty
+from vireo.thresholds import DELAY_SHARE, SLEW_LOWER, SLEW_UPPER, SWING_SHARE
 from vireo.tech import KIT
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -98,8 +99,8 @@ CELLS = {cell.name: cell for cell in (
         complement="A_N",
         outputs=(Output("X", "A", False), Output("X_N", "!A", True)),
         bias=("VBN", "VBP"),
-        slews_ps=(10.0, 30.0, 70.0, 150.0, 300.0),
-        loads_ff=(1.0, 2.0, 4.0, 6.0, 9.0),
+        slews_ps=(10.0, 30.0, 50.0, 80.0, 120.0, 180.0, 270.0, 400.0, 550.0, 700.0),
+        loads_ff=(1.0, 2.0, 3.0, 4.0, 6.0, 9.0),
         standard_load_ff=4.0,
     ),
 )}
@@ -107,72 +108,52 @@ CELLS = {cell.name: cell for cell in (
 
 @dataclass(frozen=True)
 class Levels:
-    """Signal levels and thresholds of the library at one supply.
-
-    Outputs are measured at fixed voltages below VDD: the delay at the
-    mid-swing of the least guaranteed swing and the slews at its 20 and 80 %
-    points. Inputs swing from VDD - 0.30 V to VDD, and their edge is built as
-    signoff's arcs check builds it: the header's percentages are taken as
-    shares of the input's own swing, and the complement crosses the delay
-    share at the same instant as the pin. The input delay share is 50 %, so
-    input and output delays are both taken at VDD - 0.15 V.
-    """
     vdd: float
 
     @property
+    def swing(self):
+        return SWING_SHARE * self.vdd
+
+    @property
     def low(self):
+        return self.vdd - self.swing
+
+    def input_level(self, share):
+        return self.low + share * self.swing
+
+    @property
+    def input_delay(self):
+        return self.input_level(DELAY_SHARE)
+
+    @property
+    def span(self):
+        return SLEW_UPPER - SLEW_LOWER
+
+    # output bounds of the logic check
+    @property
+    def zero(self):
         return self.vdd - LEAST_SWING
-
-    @property
-    def delay(self):
-        return self.vdd - 0.5 * LEAST_SWING
-
-    @property
-    def slew_low(self):
-        return self.vdd - 0.8 * LEAST_SWING
-
-    @property
-    def slew_high(self):
-        return self.vdd - 0.2 * LEAST_SWING
 
     @property
     def one(self):
         return self.vdd - HIGH_MARGIN
 
-    @property
-    def input_share(self):
-        return 0.5
-
-    def share(self, voltage):
-        return voltage / self.vdd
-
-    def percent(self, voltage):
-        return 100.0 * self.share(voltage)
-
-    @property
-    def input_delay(self):
-        return self.low + self.input_share * LEAST_SWING
-
-    @property
-    def span(self):
-        return self.share(self.slew_high) - self.share(self.slew_low)
-
     def edge(self, rising, cross, ramp):
         """PWL points (time, volts) of the pin and its complement for one edge.
 
-        The arguments may be numbers or SPICE expressions.
+        Both cross the delay share at once. The arguments may be numbers or SPICE expressions.
         """
-        share = self.input_share
         start, end = (self.low, self.vdd) if rising else (self.vdd, self.low)
-        pin_lead, complement_lead = (share, 1 - share) if rising else (1 - share, share)
 
-        def ramp_points(lead, first, second):
+        # a rising ramp reaches the delay share after that share of its time, a falling one after the rest
+        def ramp_points(first, second):
+            lead = DELAY_SHARE if second > first else 1 - DELAY_SHARE
             if isinstance(cross, str):
                 return [("0", first), (f"{{{cross}-{lead:.6g}*{ramp}}}", first),
                         (f"{{{cross}+{1 - lead:.6g}*{ramp}}}", second)]
             return [(0.0, first), (cross - lead * ramp, first), (cross + (1 - lead) * ramp, second)]
 
-        return ramp_points(pin_lead, start, end), ramp_points(complement_lead, end, start)
+        return ramp_points(start, end), ramp_points(end, start)
 
 
 def where(cell, corner):
@@ -241,11 +222,11 @@ def lef_area(path, cell):
 
 
 def area(cell, root=ROOT):
-    for folder in ("build/lef", "lef"):
-        path = Path(root) / folder / f"{cell}.lef"
-        if path.is_file():
-            return lef_area(path, cell), f"{folder}/{cell}.lef"
-    raise CharacteriseError(f"{cell}: no LEF at build/lef/{cell}.lef or lef/{cell}.lef to take the area from")
+    """The area of the built LEF, never the committed one, which may be older than the layout."""
+    path = Path(root) / "build" / "lef" / f"{cell}.lef"
+    if not path.is_file():
+        raise CharacteriseError(f"{cell}: no LEF at build/lef/{cell}.lef to take the area from; build the LEF first")
+    return lef_area(path, cell), f"build/lef/{cell}.lef"
 
 
 # decks
@@ -298,14 +279,19 @@ def timing_deck(cell, corner, rising):
     for output in cell.outputs:
         node = output.name.lower()
         out_edge = "fall" if output.inverting == rising else "rise"
-        first, second = ((levels.slew_low, levels.slew_high) if out_edge == "rise"
-                         else (levels.slew_high, levels.slew_low))
+
+        # thresholds from the output's own settled levels
+        low, high = (f"start_{node}", f"final_{node}") if out_edge == "rise" else (f"final_{node}", f"start_{node}")
+        first, second = (f"lower_{node}", f"upper_{node}") if out_edge == "rise" else (f"upper_{node}", f"lower_{node}")
         lines += [
-            f"    meas tran delay_{node} {trigger} targ v({node}) val={levels.delay:.6g} {out_edge}=1",
-            f"    meas tran slew_{node} trig v({node}) val={first:.6g} {out_edge}=1 "
-            f"targ v({node}) val={second:.6g} {out_edge}=1",
             f"    meas tran start_{node} find v({node}) at=1e-12",
             f"    meas tran final_{node} find v({node}) at=$&last",
+            f"    let middle_{node} = {low} + {DELAY_SHARE:g}*({high} - {low})",
+            f"    let lower_{node} = {low} + {SLEW_LOWER:g}*({high} - {low})",
+            f"    let upper_{node} = {low} + {SLEW_UPPER:g}*({high} - {low})",
+            f"    meas tran delay_{node} {trigger} targ v({node}) val=$&middle_{node} {out_edge}=1",
+            f"    meas tran slew_{node} trig v({node}) val=$&{first} {out_edge}=1 "
+            f"targ v({node}) val=$&{second} {out_edge}=1",
         ]
         names += [f"delay_{node}", f"slew_{node}", f"start_{node}", f"final_{node}"]
     names += ["charge_vdd", "current_start", "current_final"]
@@ -514,7 +500,7 @@ def check_levels(values, output, out_rising, levels, cell, corner, words):
     start, final = values[f"start_{node}"], values[f"final_{node}"]
     low, high = (start, final) if out_rising else (final, start)
     edge = "rise" if out_rising else "fall"
-    if low > levels.low:
+    if low > levels.zero:
         raise CharacteriseError(
             f"{where(cell, corner)}: {output.name} {edge} at {words}: low level {low:.4f} V "
             f"is above VDD - {LEAST_SWING:.2f} V")
@@ -623,7 +609,7 @@ def statics(cell, corner, records):
             if charge <= 0:
                 raise CharacteriseError(
                     f"{where(cell.name, corner.name)}: static: no charge into {name} on {cell.pin} {edge}")
-            by_pin_edge[edge] = charge / LEAST_SWING * 1e15
+            by_pin_edge[edge] = charge / levels.swing * 1e15
         # the complement falls while the pin rises
         if name == cell.complement:
             by_pin_edge = {"rise": by_pin_edge["fall"], "fall": by_pin_edge["rise"]}

@@ -53,27 +53,29 @@ def cell_delays(library, cell_group, where):
         if len(pins) != 1:
             raise VerilogError(f"{where}: {name} has no pin {output.name}")
         timing = pins[0].get_groups("timing")
-        if len(timing) != 1:
-            raise VerilogError(f"{where}: {name}/{output.name} has {len(timing)} timing groups, expected 1")
-        group = timing[0]
-        related = str(group["related_pin"]).strip('"')
-        rise_table = group.get_groups("cell_rise")
-        if not rise_table:
-            raise VerilogError(f"{where}: {name}/{output.name} has no cell_rise")
-        template = rise_table[0].args[0]
-        if template not in known:
-            raise VerilogError(f"{where}: {name}/{output.name} uses the unknown template {template}")
-        slews, loads = known[template]
-        slew = slews[SLEW_ENTRY]
-        load = cell.standard_load_ff
-        label = f"{where}: {name}/{output.name}"
-        rise = entry(group, "cell_rise", slews, loads, slew, load, label)
-        fall = entry(group, "cell_fall", slews, loads, slew, load, label)
-        for edge, value in (("rise", rise), ("fall", fall)):
-            if value < 0:
-                raise VerilogError(f"{label}: {edge} delay {value:g} ps at slew {slew:g} ps, load {load:g} fF "
-                                   "is negative")
-        delays.append((output, related, rise, fall, slew, load))
+        related_pins = sorted(str(group["related_pin"]).strip('"') for group in timing)
+        if related_pins != sorted((cell.pin, cell.complement)):
+            raise VerilogError(f"{where}: {name}/{output.name} is timed from {', '.join(related_pins) or 'no pin'}, "
+                               f"expected {cell.pin} and {cell.complement}")
+        for group in timing:
+            related = str(group["related_pin"]).strip('"')
+            label = f"{where}: {name}/{output.name} from {related}"
+            rise_table = group.get_groups("cell_rise")
+            if not rise_table:
+                raise VerilogError(f"{label}: no cell_rise")
+            template = rise_table[0].args[0]
+            if template not in known:
+                raise VerilogError(f"{label}: the unknown template {template}")
+            slews, loads = known[template]
+            slew = slews[SLEW_ENTRY]
+            load = cell.standard_load_ff
+            rise = entry(group, "cell_rise", slews, loads, slew, load, label)
+            fall = entry(group, "cell_fall", slews, loads, slew, load, label)
+            for edge, value in (("rise", rise), ("fall", fall)):
+                if value < 0:
+                    raise VerilogError(f"{label}: {edge} delay {value:g} ps at slew {slew:g} ps, load {load:g} fF "
+                                       "is negative")
+            delays.append((output, related, rise, fall, slew, load))
     return cell, delays
 
 

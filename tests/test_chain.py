@@ -1,0 +1,231 @@
+import math
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vireo import chain
+from vireo import characterise as ch
+from vireo.thresholds import DELAY_SHARE, SLEW_LOWER, SLEW_UPPER
+
+CASES = Path(__file__).parent / "cases"
+REDUCED = CASES / "vireo_mcml_tt_reduced_input_slew.lib"
+NGSPICE = chain.Timing(100.0, 100.0)
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def compared(delay, slew, start="A rise", spice=NGSPICE):
+    sta = None if delay is None else chain.Timing(delay, slew)
+    return chain.Comparison("tt", start, "X rise", spice, sta)
+
+
+def simulation(name, rising=True):
+    _, names = chain.deck(ch.CORNERS["tt"], rising)
+    return chain.read_simulation(case(name), "tt", rising, names)
+
+
+# limits
+
+@pytest.mark.parametrize("delay, fails", [(109.9, False), (110.1, True), (90.1, False), (89.9, True)])
+def test_delay_limit(delay, fails):
+    found = chain.misses([compared(delay, 100.0)])
+    if fails:
+        assert found == [f"tt, A rise to X rise: OpenSTA's delay {delay:.1f} ps is {delay - 100:+.1f} % off "
+                         "ngspice's 100.0 ps, more than 10 %"]
+    else:
+        assert found == []
+
+
+@pytest.mark.parametrize("slew, fails", [(114.9, False), (115.1, True), (85.1, False), (84.9, True)])
+def test_slew_limit(slew, fails):
+    found = chain.misses([compared(100.0, slew)])
+    if fails:
+        assert len(found) == 1 and f"OpenSTA's slew {slew:.1f} ps is {slew - 100:+.1f} % off" in found[0]
+    else:
+        assert found == []
+
+
+def test_negative_delay_fails():
+    assert chain.misses([compared(-108.3, 100.0)]) == [
+        "tt, A rise to X rise: OpenSTA's delay -108.3 ps is not positive"]
+
+
+def test_twice_too_slow_fails():
+    found = chain.misses([compared(200.0, 100.0)])
+    assert len(found) == 1 and "+100.0 % off" in found[0]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_in_either_order(order):
+    slew_off, delay_off = compared(104.0, 93.0, "A rise"), compared(93.0, 104.0, "A fall")
+    comparisons = [slew_off, delay_off] if order == 0 else [delay_off, slew_off]
+    assert chain.worst(comparisons, "delay") is delay_off
+    assert chain.worst(comparisons, "slew") is slew_off
+    missing = compared(None, None, "A_N fall")
+    assert chain.worst(comparisons + [missing], "delay") is missing
+
+
+# OpenSTA reports
+
+def test_report_of_the_reduced_library():
+    path = chain.read_report(case("chain_sta_reduced_rise.json"), "tt", "A", "rise")
+    assert path.delay == pytest.approx(-108.3)
+    assert path.slew == pytest.approx(651.2)
+    assert [stage.pin for stage in path.stages] == ["b1/X", "b2/X", "b3/X"]
+    assert [stage.delay for stage in path.stages] == pytest.approx([19.21, -20.18, -107.33], abs=0.01)
+
+
+def test_report_without_a_path_is_a_miss():
+    path = chain.read_report(case("chain_sta_no_path.json"), "tt", "A_N", "fall")
+    assert path is None
+    assert chain.misses([chain.Comparison("tt", "A_N fall", "X rise", NGSPICE, path)]) == [
+        "tt, A_N fall to X rise: OpenSTA finds no path"]
+
+
+@pytest.mark.parametrize("text", [case("chain_sta_garbled.json"), "", '{"checks": [{"startpoint": "A"}]}'])
+def test_unreadable_report_fails(text):
+    with pytest.raises(chain.ChainError, match="chain of three vireo_mcml_buf_1 at tt: cannot read OpenSTA's report "
+                                               "for A rise"):
+        chain.read_report(text, "tt", "A", "rise")
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(chain.ChainError, match="at tt: no Liberty at .*absent.lib"):
+        chain.run_sta("tt", tmp_path / "absent.lib", tmp_path / "sta")
+
+
+def test_missing_sta_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(chain.ChainError, match="at tt: OpenSTA \\(sta\\) is not on PATH"):
+        chain.run_sta("tt", REDUCED, tmp_path / "sta")
+
+
+def test_script_sets_the_chain_conditions():
+    script = chain.sta_script(Path("vireo_mcml.lib"))
+    assert "set_input_transition 30 [get_ports {A A_N}]" in script
+    assert "set_load 2 [get_ports {X X_N}]" in script
+    assert "-fall_from [get_ports A_N] -rise_to [get_ports X]" in script
+
+
+# ngspice side
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_input_pair_crosses_the_delay_share_together(rising):
+    pin, complement = chain.input_edges(1.2, rising)
+
+    def at(points, share):
+        (_, _), (t0, v0), (t1, v1) = points
+        level = 0.8 + share * 0.4
+        return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+    assert at(pin, DELAY_SHARE) == pytest.approx(at(complement, DELAY_SHARE))
+    assert abs(at(pin, SLEW_UPPER) - at(pin, SLEW_LOWER)) == pytest.approx(30e-12)
+    assert sorted([pin[-1][1], complement[-1][1]]) == pytest.approx([0.8, 1.2])
+
+
+def test_deck_follows_the_characteriser():
+    deck, _ = chain.deck(ch.CORNERS["ss"], False)
+    assert ".lib cornerMOSlv.lib mos_ss" in deck and ".temp 125" in deck
+    assert "VDDB VDDB 0 1.08" in deck and "XBIAS VBN VBP VDDB VSS vireo_bias_standin" in deck
+    assert ".option seed=1" in deck and "set num_threads=1" in deck
+    pin, _ = chain.input_edges(1.08, False)
+    assert f"tran 1e-12 {pin[-1][0] + 2e-9:.6g} 0 1e-12" in deck
+    assert "Xb2 n1 n1_n n2 n2_n VBN VBP VDD VSS vireo_mcml_buf_1" in deck
+    assert [line for line in deck.splitlines() if line.startswith("C")] == ["CX X 0 2f", "CX_N X_N 0 2f"]
+
+
+def test_simulation_along_each_rail():
+    rise = simulation("chain_ngspice_rise.txt")
+    path = chain.along(rise, "A", ["b1/X", "b2/X", "b3/X"])
+    assert path.delay == pytest.approx(93.29, abs=0.01)
+    assert path.slew == pytest.approx(69.19, abs=0.01)
+    assert math.fsum(stage.delay for stage in path.stages) == pytest.approx(path.delay)
+    across = chain.along(rise, "A_N", ["b1/X_N", "b2/X_N", "b3/X"])
+    assert across.delay == pytest.approx(path.delay)
+    assert across.stages[0].slew == pytest.approx(101.72, abs=0.01)
+
+
+def test_failed_measurement_fails():
+    with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: chain A rise: edge A rise: "
+                                                   "measurement failed: cross_x"):
+        simulation("chain_ngspice_failed_meas.txt")
+
+
+def test_stuck_chain_fails():
+    with pytest.raises(chain.ChainError, match="at tt: A rise: n1 moves \\+0.000 V, less than the least"):
+        simulation("chain_ngspice_stuck.txt")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(chain.ChainError, match="at tt: no netlist at .*absent.spice"):
+        chain.run_spice(ch.CORNERS["tt"], tmp_path / "absent.spice", tmp_path)
+
+
+def test_unknown_corner_on_the_command_line(capsys):
+    assert chain.main(["--corner", "sf"]) == 1
+    assert "at sf: no such corner, only tt, ss, ff" in capsys.readouterr().err
+
+
+# whole path, on the built views
+
+@pytest.fixture(scope="module")
+def simulations(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("chain")
+    netlist = ch.extracted_netlist(chain.CELL, "tt")
+    return {corner: chain.run_spice(ch.CORNERS[corner], netlist, folder / corner) for corner in ("tt", "ss")}
+
+
+# The last stage's slew misses by a little more than 15 % on one edge at each corner; these stay
+# as listed misses, plan:chain:last_slew in signoff/pending.
+LISTED = {("tt", "A rise", "slew"), ("tt", "A_N fall", "slew"), ("ss", "A fall", "slew"), ("ss", "A_N rise", "slew")}
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("figure", ["delay", "slew"])
+@pytest.mark.parametrize("start", ["A rise", "A fall", "A_N fall", "A_N rise"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_built_library_times_the_chain(corner, start, figure, simulations, tmp_path, request):
+    if (corner, start, figure) in LISTED:
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed in signoff/pending as plan:chain:last_slew"))
+    comparisons = chain.check(corner, folder=tmp_path, simulations=simulations[corner])
+    found = [miss for miss in chain.misses([c for c in comparisons if c.start == start])
+             if f"OpenSTA's {figure}" in miss or "no path" in miss]
+    assert found == [], "\n" + chain.table(comparisons)
+
+
+@pytest.mark.built
+def test_reduced_input_slews_are_rejected(simulations, tmp_path):
+    found = chain.misses(chain.check("tt", REDUCED, folder=tmp_path, simulations=simulations["tt"]))
+    assert "tt, A rise to X rise: OpenSTA's delay -108.3 ps is not positive" in found
+    assert any(miss.startswith("tt, A fall to X fall: OpenSTA's delay 419.0 ps is +") for miss in found)
+    assert "tt, A_N fall to X rise: OpenSTA finds no path" in found
+
+
+@pytest.mark.built
+def test_bias_ports_held_constant_leave_check_setup_clean(tmp_path):
+    (tmp_path / f"{chain.DESIGN}.v").write_text(chain.verilog())
+    liberty = (Path(ch.ROOT) / "build" / "lib" / "tt" / f"{ch.LIBRARY}.lib").resolve()
+    (tmp_path / "setup.tcl").write_text("\n".join([
+        f"read_liberty {{{liberty}}}",
+        f"read_verilog {chain.DESIGN}.v",
+        f"link_design {chain.DESIGN}",
+        "create_clock -name virtual -period 1000",
+        "set_input_delay 0 -clock virtual [get_ports {A A_N}]",
+        "set_output_delay 0 -clock virtual [get_ports {X X_N}]",
+        "puts \"-- ports\"",
+        "check_setup -verbose",
+        "set_case_analysis 0 [get_ports {VBN VBP}]",
+        "puts \"-- held\"",
+        "check_setup -verbose",
+        "puts \"-- done\"",
+    ]) + "\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "setup.tcl"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    ports, held = done.stdout.split("-- ports\n")[1].split("-- held\n")
+    assert ports.split() == ["Warning:", "There", "are", "2", "input", "ports", "missing", "set_input_delay.",
+                             "VBN", "VBP"]
+    assert held == "-- done\n"
