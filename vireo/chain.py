@@ -8,7 +8,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from vireo import characterise as ch
-from vireo.thresholds import DELAY_SHARE, SLEW_LOWER, SLEW_UPPER
 
 ROOT = ch.ROOT
 CELL = "vireo_mcml_buf_1"
@@ -206,8 +205,8 @@ def run_sta(corner, liberty, folder, seconds=STA_SECONDS):
 
 def input_edges(vdd, rising):
     """PWL points of A and A_N: straight ramps over the swing, crossing the delay share together."""
-    ramp = INPUT_SLEW_PS * 1e-12 / (SLEW_UPPER - SLEW_LOWER)
     levels = ch.Levels(vdd)
+    ramp = INPUT_SLEW_PS * 1e-12 / levels.span
     return levels.edge(rising, LEAD + ramp, ramp)
 
 
@@ -246,18 +245,8 @@ def deck(corner, rising):
     for net in nets():
         node = net.lower()
         edge = "rise" if moves_with_input(net) == rising else "fall"
-        low, high = (f"start_{node}", f"final_{node}") if edge == "rise" else (f"final_{node}", f"start_{node}")
-        first, second = (f"lower_{node}", f"upper_{node}") if edge == "rise" else (f"upper_{node}", f"lower_{node}")
-        lines += [
-            f"meas tran start_{node} find v({node}) at={LEAD:g}",
-            f"meas tran final_{node} find v({node}) at={stop - 2e-12:.6g}",
-            f"let middle_{node} = {low} + {DELAY_SHARE:g}*({high} - {low})",
-            f"let lower_{node} = {low} + {SLEW_LOWER:g}*({high} - {low})",
-            f"let upper_{node} = {low} + {SLEW_UPPER:g}*({high} - {low})",
-            f"meas tran cross_{node} when v({node})=$&middle_{node} {edge}=1",
-            f"meas tran slew_{node} trig v({node}) val=$&{first} {edge}=1 "
-            f"targ v({node}) val=$&{second} {edge}=1",
-        ]
+        lines += ch.own_thresholds(node, edge, f"{LEAD:g}", f"{stop - 2e-12:.6g}")
+        lines.append(f"meas tran cross_{node} when v({node})=$&middle_{node} {edge}=1")
         names += [f"start_{node}", f"final_{node}", f"cross_{node}", f"slew_{node}"]
     lines += [
         f"echo \"edge {label}\"",

@@ -250,6 +250,20 @@ def pwl(points):
     return " ".join(f"{t if isinstance(t, str) else format(t, '.6g')} {v:.6g}" for t, v in points)
 
 
+def own_thresholds(node, edge, before, after):
+    """Control lines that set a node's delay and slew points from its levels at two times, and its slew."""
+    low, high = (f"start_{node}", f"final_{node}") if edge == "rise" else (f"final_{node}", f"start_{node}")
+    first, second = (f"lower_{node}", f"upper_{node}") if edge == "rise" else (f"upper_{node}", f"lower_{node}")
+    return [
+        f"meas tran start_{node} find v({node}) at={before}",
+        f"meas tran final_{node} find v({node}) at={after}",
+        f"let middle_{node} = {low} + {DELAY_SHARE:g}*({high} - {low})",
+        f"let lower_{node} = {low} + {SLEW_LOWER:g}*({high} - {low})",
+        f"let upper_{node} = {low} + {SLEW_UPPER:g}*({high} - {low})",
+        f"meas tran slew_{node} trig v({node}) val=$&{first} {edge}=1 targ v({node}) val=$&{second} {edge}=1",
+    ]
+
+
 def timing_deck(cell, corner, rising):
     """One edge of the input pair at every table point, equal loads on both outputs."""
     levels = Levels(corner.vdd)
@@ -280,18 +294,8 @@ def timing_deck(cell, corner, rising):
         node = output.name.lower()
         out_edge = "fall" if output.inverting == rising else "rise"
 
-        # thresholds from the output's own settled levels
-        low, high = (f"start_{node}", f"final_{node}") if out_edge == "rise" else (f"final_{node}", f"start_{node}")
-        first, second = (f"lower_{node}", f"upper_{node}") if out_edge == "rise" else (f"upper_{node}", f"lower_{node}")
-        lines += [
-            f"    meas tran start_{node} find v({node}) at=1e-12",
-            f"    meas tran final_{node} find v({node}) at=$&last",
-            f"    let middle_{node} = {low} + {DELAY_SHARE:g}*({high} - {low})",
-            f"    let lower_{node} = {low} + {SLEW_LOWER:g}*({high} - {low})",
-            f"    let upper_{node} = {low} + {SLEW_UPPER:g}*({high} - {low})",
+        lines += [f"    {line}" for line in own_thresholds(node, out_edge, "1e-12", "$&last")] + [
             f"    meas tran delay_{node} {trigger} targ v({node}) val=$&middle_{node} {out_edge}=1",
-            f"    meas tran slew_{node} trig v({node}) val=$&{first} {out_edge}=1 "
-            f"targ v({node}) val=$&{second} {out_edge}=1",
         ]
         names += [f"delay_{node}", f"slew_{node}", f"start_{node}", f"final_{node}"]
     names += ["charge_vdd", "current_start", "current_final"]
