@@ -71,7 +71,7 @@ The proxy and bench runs below used the buffer as first drawn, with 0.5 um loads
 A whole CI run
 --------------
 
-A clean clone of commit 250e457 ran ``.ci/run`` held to two cores, with an empty HOME, as ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``. It ended in 5 minutes 8 seconds with SIGNOFF OPEN. These are the step times it printed, against the budget lines they fall under.
+A clean clone of commit 3d1835d ran ``.ci/run`` held to two cores, with an empty HOME, as ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``. It ended with SIGNOFF OPEN, and its timed steps took 369 s in all. These are the step times it printed, against the budget lines they fall under. The earlier run of 250e457 took 5 minutes 8 seconds in all. Since then the Liberty tables grew from 5 by 5 to 10 slews by 6 loads, which took characterisation from 59 s to 109 s, and the tests that need the built views were added.
 
 .. list-table::
    :header-rows: 1
@@ -81,22 +81,25 @@ A clean clone of commit 250e457 ran ``.ci/run`` held to two cores, with an empty
      - Time
      - Budget line
    * - environment (venv and pinned packages)
-     - 54 s
+     - 52 s
      - Environment and pytest, 3 min
    * - pytest
-     - 19 s
+     - 20 s
      - Environment and pytest, 3 min
    * - GDS, LEF and extraction
-     - 22 s
+     - 17 s
      - GDS, LEF, extraction, 3 min
    * - characterisation, tt, ss and ff
-     - 59 s
+     - 109 s
+     - Characterisation, 12 min
+   * - pytest on the built views (chain and interpolation tests)
+     - 32 s
      - Characterisation, 12 min
    * - place and route of vireo_demo
      - 2 s
      - Block place and route, 4 min
-   * - signoff run (DRC 44 s, abutment 47 s, routed 32 s, logic 19 s, arcs 65 s, spec 150 s, checks side by side)
-     - 152 s
+   * - signoff run (DRC 59 s, abutment 52 s, routed 28 s, logic 28 s, arcs 66 s, spec 136 s, checks side by side)
+     - 137 s
      - the three signoff lines, 30 min
 
 What the figures mean
