@@ -124,7 +124,7 @@ Limits of the tables
      - 1, 2, 3, 4, 6, 9
      - ``max_capacitance`` 9 on X and X_N
 
-The slew axis reaches 700 ps because the buffer's own falling output takes up to about 690 ps at 9 fF at ff. Points were added where bilinear interpolation between them missed ngspice by more than 5 % and 2 ps. tests/test_interpolation.py simulates the middle of every slew and load interval of the A to X arc at tt and requires the table to agree within signoff's tolerance of 5 % or 2 ps.
+The slew axis reaches 700 ps. From a sharp input the buffer's own falling output takes up to 540 ps at 9 fF at ff, and from any input on the axis no more than 695 ps, so a chain of buffers at any load stays on the table. Points were added where bilinear interpolation between them missed ngspice by more than 5 % and 2 ps. tests/test_interpolation.py simulates the middle of every slew and load interval of the A to X arc at tt and requires the table to agree within signoff's tolerance of 5 % or 2 ps.
 
 Paths
 -----

@@ -58,7 +58,7 @@ class Timing:
 
 @dataclass(frozen=True)
 class Simulation:
-    """Mid-swing crossing and slew of every net on one edge, in ps."""
+    """Delay-point crossing and slew of every net on one edge, in ps."""
     crossings: dict
     slews: dict
 
@@ -266,7 +266,7 @@ def read_simulation(text, corner, rising, names):
     records = ch.parse_output(text, CELL, corner, family)
     values = ch.require(records, "edge", [label], names, CELL, corner, family)[label]
 
-    # A net that hardly moves has no meaningful middle, so its crossing would be noise.
+    # A net that hardly moves has no meaningful delay point, so its crossing would be noise.
     for net in nets():
         node = net.lower()
         swing = values[f"final_{node}"] - values[f"start_{node}"]
