@@ -104,7 +104,7 @@ def test_committed_lef_does_not_stand_in_for_the_built_one(tmp_path):
 def test_area_from_the_built_lef(tmp_path):
     (tmp_path / "build" / "lef").mkdir(parents=True)
     shutil.copy(CASES / "lef_buf_size.lef", tmp_path / "build" / "lef" / f"{CELL}.lef")
-    assert ch.area(CELL, root=tmp_path) == (pytest.approx(18.144), f"build/lef/{CELL}.lef")
+    assert ch.area(CELL, root=tmp_path) == pytest.approx(18.144)
 
 
 # thresholds and the input edge

@@ -24,7 +24,6 @@ def result(corner="tt"):
     return {
         "cell": BUFFER,
         "corner": corner,
-        "levels": ch.Levels(corner.vdd),
         "tables": {
             "X": {"rise": {"delay": grid(28.0, -20.0, 12.0), "slew": grid(43.0, 60.0, 8.0),
                            "energy": grid(-1.4, 0.2, -1.4)},
@@ -39,7 +38,6 @@ def result(corner="tt"):
                         "VBN": {"rise": 8.1, "fall": 8.1}, "VBP": {"rise": 3.2, "fall": 3.2}},
         "netlist": f"build/extracted/{CELL}.spice",
         "area": 18.144,
-        "area_from": f"lef/{CELL}.lef",
     }
 
 

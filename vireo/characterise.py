@@ -226,7 +226,7 @@ def area(cell, root=ROOT):
     path = Path(root) / "build" / "lef" / f"{cell}.lef"
     if not path.is_file():
         raise CharacteriseError(f"{cell}: no LEF at build/lef/{cell}.lef to take the area from; build the LEF first")
-    return lef_area(path, cell), f"build/lef/{cell}.lef"
+    return lef_area(path, cell)
 
 
 # decks
@@ -662,7 +662,6 @@ def characterise(cell_name, corner_name, netlist, kit=KIT, workers=None, runs_ro
     return {
         "cell": cell,
         "corner": corner,
-        "levels": Levels(corner.vdd),
         "tables": tables(cell, corner, by_edge),
         "leakage": leakage,
         "cell_leakage": largest(list(leakage.values())),
@@ -694,11 +693,11 @@ def main(argv=None):
             else:
                 netlist = extracted_netlist(name, args.corner)
                 label = f"build/extracted/{name}.spice"
-            cell_area, area_from = area(name)
+            cell_area = area(name)
             start = time.monotonic()
             result = characterise(name, args.corner, netlist, kit=args.kit, workers=args.workers,
                                   netlist_label=label)
-            result["area"], result["area_from"] = cell_area, area_from
+            result["area"] = cell_area
             results.append(result)
             print(f"{name} at {args.corner}: {time.monotonic() - start:.1f} s")
         args.out.parent.mkdir(parents=True, exist_ok=True)
