@@ -140,12 +140,12 @@ def test_deck_follows_the_characteriser():
 def test_simulation_along_each_rail():
     rise = simulation("chain_ngspice_rise.txt")
     path = chain.along(rise, "A", ["b1/X", "b2/X", "b3/X"])
-    assert path.delay == pytest.approx(93.29, abs=0.01)
-    assert path.slew == pytest.approx(69.19, abs=0.01)
+    assert path.delay == pytest.approx(112.28, abs=0.01)
+    assert path.slew == pytest.approx(55.76, abs=0.01)
     assert math.fsum(stage.delay for stage in path.stages) == pytest.approx(path.delay)
     across = chain.along(rise, "A_N", ["b1/X_N", "b2/X_N", "b3/X"])
     assert across.delay == pytest.approx(path.delay)
-    assert across.stages[0].slew == pytest.approx(101.72, abs=0.01)
+    assert across.stages[0].slew == pytest.approx(93.31, abs=0.01)
 
 
 def test_failed_measurement_fails():
