@@ -131,8 +131,12 @@ def test_deck_follows_the_characteriser():
     assert ".lib cornerMOSlv.lib mos_ss" in deck and ".temp 125" in deck
     assert "VDDB VDDB 0 1.08" in deck and "XBIAS VBN VBP VDDB VSS vireo_bias_standin" in deck
     assert ".option seed=1" in deck and "set num_threads=1" in deck
-    pin, _ = chain.input_edges(1.08, False)
+    pin, complement = chain.input_edges(1.08, False)
     assert f"tran 1e-12 {pin[-1][0] + 2e-9:.6g} 0 1e-12" in deck
+    rising, _ = chain.deck(ch.CORNERS["ss"], True)
+    pin, complement = chain.input_edges(1.08, True)
+    assert complement[-1][0] > pin[-1][0]
+    assert f"tran 1e-12 {complement[-1][0] + 2e-9:.6g} 0 1e-12" in rising
     assert "Xb2 n1 n1_n n2 n2_n VBN VBP VDD VSS vireo_mcml_buf_1" in deck
     assert [line for line in deck.splitlines() if line.startswith("C")] == ["CX X 0 2f", "CX_N X_N 0 2f"]
 

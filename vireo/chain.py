@@ -226,7 +226,7 @@ def deck(corner, rising):
     cell = ch.CELLS[CELL]
     label = edge_label(rising)
     pin, complement = input_edges(corner.vdd, rising)
-    stop = pin[-1][0] + SETTLE
+    stop = max(pin[-1][0], complement[-1][0]) + SETTLE
     lines = [f"* {where(corner.name)}, {label}: written by vireo.chain"] + ch.header(cell, corner, label)[1:] + [
         f"V{RAILS[0][0]} {RAILS[0][0]} 0 PWL({ch.pwl(pin)})",
         f"V{RAILS[0][1]} {RAILS[0][1]} 0 PWL({ch.pwl(complement)})",
