@@ -6,7 +6,7 @@ mcml_buf: three vireo_mcml_buf_1 on the replica bias at standard load
 .param iref=20u
 .param period=4n
 .param edge={min(20p, period/8)}
-.param low={vdd - 0.4}
+.param low={vdd - vdd/3}
 
 * Each output rail carries 10 um of Metal2 at 0.169 fF/um (the kit's RC fit for
 * Metal2 in libs.tech/librelane), about four 2.4 um cell widths, as for a fan-out
@@ -92,24 +92,26 @@ print vbp_v
 let tail_drain_v = tail_drain
 print tail_drain_v
 
-* A to X at mid-swing, both edges, second and third buffers
+* A to X at mid-swing, both edges
+* The second buffer's input still carries the shape of the ideal source, so its
+* delay is printed as delay_x2_ps and only the third buffer's is judged.
 let mid1 = (x1_high + x1_low) / 2
 let mid2 = (x2_high + x2_low) / 2
 let mid3 = (x3_high + x3_low) / 2
 * A stage whose rails moved less than half the least guaranteed swing has no
 * mid-swing crossing to time, so its delays stay unprinted and mcml_delay fails
 * as unmeasured rather than passing on a crossing at the last time point.
-* A failed measure leaves the previous delay_ps in place, and print would show it
+* A failed measure leaves the previous figure in place, and print would show it
 * again under the failed edge, so each is cleared after printing.
 if x2_high - x2_low >= 0.15
   meas tran fall2 trig v(x1) val=$&mid1 fall=1 targ v(x2) val=$&mid2 fall=1
   meas tran rise2 trig v(x1) val=$&mid1 rise=1 targ v(x2) val=$&mid2 rise=1
-  let delay_ps = fall2 * 1e12
-  print delay_ps
-  unlet delay_ps
-  let delay_ps = rise2 * 1e12
-  print delay_ps
-  unlet delay_ps
+  let delay_x2_ps = fall2 * 1e12
+  print delay_x2_ps
+  unlet delay_x2_ps
+  let delay_x2_ps = rise2 * 1e12
+  print delay_x2_ps
+  unlet delay_x2_ps
 end
 if x3_high - x3_low >= 0.15
   meas tran fall3 trig v(x2) val=$&mid2 fall=1 targ v(x3) val=$&mid3 fall=1

@@ -182,9 +182,9 @@ def simulations(tmp_path_factory):
     return {corner: chain.run_spice(ch.CORNERS[corner], netlist, folder / corner) for corner in ("tt", "ss")}
 
 
-# The last stage's slew misses by a little more than 15 % on one edge at each corner; these stay
-# as listed misses, plan:chain:last_slew in signoff/pending.
-LISTED = {("tt", "A rise", "slew"), ("tt", "A_N fall", "slew"), ("ss", "A fall", "slew"), ("ss", "A_N rise", "slew")}
+# At ss every path delay misses by a little more than 10 %; these stay as listed misses,
+# plan:chain:ss_delay in signoff/pending.
+LISTED = {("ss", start, "delay") for start in ("A rise", "A fall", "A_N fall", "A_N rise")}
 
 
 @pytest.mark.built
@@ -193,7 +193,7 @@ LISTED = {("tt", "A rise", "slew"), ("tt", "A_N fall", "slew"), ("ss", "A fall",
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_built_library_times_the_chain(corner, start, figure, simulations, tmp_path, request):
     if (corner, start, figure) in LISTED:
-        request.applymarker(pytest.mark.xfail(strict=True, reason="listed in signoff/pending as plan:chain:last_slew"))
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed in signoff/pending as plan:chain:ss_delay"))
     comparisons = chain.check(corner, folder=tmp_path, simulations=simulations[corner])
     found = [miss for miss in chain.misses([c for c in comparisons if c.start == start])
              if f"OpenSTA's {figure}" in miss or "no path" in miss]

@@ -69,7 +69,7 @@ def test_gates_follow_the_schematic(drawn):
         else:
             expected[(round(p["w"] * 1e6, 3), round(p["l"] * 1e6, 3), pmos)] += 1
     assert gates(ly, top) == expected
-    assert expected == Counter({(0.3, 0.13, True): 2, (0.4, 0.13, False): 2, (0.75, 0.5, False): 2})
+    assert expected == Counter({(0.3, 0.15, True): 2, (0.5, 0.13, False): 2, (0.75, 0.5, False): 2})
 
 
 def test_changed_sizes_reach_the_layout(tmp_path):

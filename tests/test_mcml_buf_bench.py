@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 DECK = ROOT / "benches" / "mcml_buf.sp"
-FIGURES = ("swing_v", "tail_ua", "vbp_v", "tail_drain_v", "delay_ps", "rate_ghz")
+FIGURES = ("swing_v", "tail_ua", "vbp_v", "tail_drain_v", "delay_x2_ps", "delay_ps", "rate_ghz")
 
 # bench constants
 WIRE_F = float(re.search(r"^\.param cwire=([0-9.]+)f$", DECK.read_text(), re.M).group(1)) * 1e-15
@@ -27,6 +27,9 @@ SEARCH_STEP = 2 ** (math.log2(SEARCH_HIGH_HZ / SEARCH_LOW_HZ) / 2**7)
 # so the sampled top and bottom read low. Here the kept swing reads up to 1.7 % low and the rate
 # up to 2 % low, and we allow 3 %.
 SAMPLING = 0.97
+
+# The rate search must land within 10 % of the hand rate.
+RATE_TOLERANCE = 0.10
 
 
 @dataclass
@@ -95,6 +98,10 @@ def assert_rate(found, expected):
     assert expected / SEARCH_STEP * SAMPLING <= found <= expected * 1.001
 
 
+def measured_ps(stdout, names):
+    return [float(re.search(rf"^{name}\s+=\s+(\S+)", stdout, re.M).group(1)) * 1e12 for name in names]
+
+
 # levels and tail
 
 @pytest.mark.parametrize("itail, rload, swing", [
@@ -127,9 +134,16 @@ def test_delay_is_rc_ln2(tmp_path, itail, rload, delay_ps):
     for name in ("fall2", "rise2", "fall3", "rise3"):
         assert re.search(rf"^{name}\s+=\s+\S+ targ=", run.stdout, re.M), name
 
+    # second buffer apart from the judged third
+    second = measured_ps(run.stdout, ("fall2", "rise2"))
+    third = measured_ps(run.stdout, ("fall3", "rise3"))
+    assert run.figures["delay_x2_ps"] == pytest.approx(second, rel=1e-6)
+    assert run.figures["delay_ps"] == pytest.approx(third, rel=1e-6)
+
     # The deck's 2 ps step moves each crossing by up to 0.7 ps. A halved or doubled delay, or a
     # crossing taken on the wrong edge, is off by 17 ps or more.
-    assert run.figures["delay_ps"] == pytest.approx([delay_ps] * 4, abs=1.0)
+    assert run.figures["delay_x2_ps"] == pytest.approx([delay_ps] * 2, abs=1.0)
+    assert run.figures["delay_ps"] == pytest.approx([delay_ps] * 2, abs=1.0)
 
 
 # rate
@@ -146,6 +160,18 @@ def test_rate_follows_swing_law(tmp_path, cload, rate_ghz):
     clean(run)
     assert len(run.figures["rate_ghz"]) == 1
     assert_rate(run.figures["rate_ghz"][0], rate_ghz)
+
+
+def test_rate_at_smaller_swing(tmp_path):
+    # 18 uA on 20 kOhm is 0.36 V, and 20 kOhm on 5 fF is 100 ps. atanh(0.30 / 0.36) = ln(11) / 2
+    # = 1.199, so 1 / (400 ps * 1.199) = 2.085 GHz
+    hand = hand_rate_ghz(0.36, time_constant(20e3, 3.3e-15))
+    assert hand == pytest.approx(2.085, abs=0.0005)
+    run = bench(tmp_path, itail=18e-6)
+    clean(run)
+    assert run.figures["swing_v"] == pytest.approx([0.36] * 4, rel=1e-6)
+    assert len(run.figures["rate_ghz"]) == 1
+    assert abs(run.figures["rate_ghz"][0] - hand) <= RATE_TOLERANCE * hand
 
 
 # limits of the rate search
@@ -239,6 +265,7 @@ def test_flat_buffer_reads_no_swing(tmp_path):
 def test_flat_buffer_prints_no_delay(tmp_path):
     run = bench(tmp_path, model="ideal_mcml_flat.spice")
     assert "delay_ps" not in run.figures
+    assert "delay_x2_ps" not in run.figures
     assert "fall2" not in run.stdout and "rise3" not in run.stdout
 
 
@@ -250,10 +277,9 @@ def test_failed_rise_prints_no_delay(tmp_path):
     assert re.search(r"meas tran rise3 .* failed!", run.stdout)
     assert "Error: measure  rise2  trig(TRIG) : out of interval" in run.stderr
 
-    # only the two falls print, each its own measure
-    falls = [float(re.search(rf"^{name}\s+=\s+(\S+)", run.stdout, re.M).group(1)) * 1e12
-             for name in ("fall2", "fall3")]
-    assert run.figures["delay_ps"] == pytest.approx(falls, rel=1e-6)
+    # only the two falls print, each its own measure under its own name
+    assert run.figures["delay_x2_ps"] == pytest.approx(measured_ps(run.stdout, ("fall2",)), rel=1e-6)
+    assert run.figures["delay_ps"] == pytest.approx(measured_ps(run.stdout, ("fall3",)), rel=1e-6)
 
 
 @pytest.mark.xfail(strict=True, reason="the search takes 0.25 GHz on the static swing and never simulates it, "

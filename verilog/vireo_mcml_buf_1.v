@@ -15,10 +15,10 @@ module vireo_mcml_buf_1 (A, A_N, X, X_N, VBN, VBP);
   assign X_N = ~A;
 
   specify
-    (A => X) = (83.56, 54.43);
-    (A_N => X) = (83.56, 54.43);
-    (A => X_N) = (83.56, 54.43);
-    (A_N => X_N) = (83.56, 54.43);
+    (A => X) = (82.83, 51.82);
+    (A_N => X) = (82.83, 51.82);
+    (A => X_N) = (82.83, 51.82);
+    (A_N => X_N) = (82.83, 51.82);
   endspecify
 endmodule
 `endcelldefine
