@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the architecture found eleven cases, R1 to R11. This table records, for each, the case that fails, how severe it is, what the design does about it and which test or run covers it. Figures for the buffer come from the spec/values.csv of a whole ``signoff run signoff/vireo.toml`` of commit 12a9896 on the extracted layout. A run of the spec check alone at commit 5312d80 gave the same figures, and the swings of case 5 by temperature come from that run. Where the part is not built yet, the last column names the stage of the architecture's order of work that adds the cover, and signoff/pending holds a row for it.
+The design review of the architecture found eleven cases, R1 to R11. This table records, for each, the case that fails, how severe it is, what the design does about it and which test or run covers it. Figures for the buffer come from the spec/values.csv of a whole ``signoff run signoff/vireo.toml`` of commit 97e6fe5 on the extracted layout, after the buffer was resized. Where the part is not built yet, the last column names the stage of the architecture's order of work that adds the cover, and signoff/pending holds a row for it.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The design review of the architecture found eleven cases, R1 to R11. This table 
    * - R4
      - A five-transistor replica OTA with an NMOS pair at 0.8 V cannot pull VBP below about 0.4 V, so the replica swing ends 17 to 34 % high.
      - high
-     - The OTA compares divided-down nodes on a PMOS pair, or has two stages, so that VBP reaches 0.25 V at ss and -40 C. Until vireo_mcml_rbias exists the MCML cells run on a stand-in replica with an ideal amplifier, listed in signoff/pending.
+     - The OTA compares divided-down nodes on a PMOS pair, or has two stages, so that VBP reaches 0.052 V, its least for the resized buffer, at ss and 125 C (doc/replica_bias.rst). Until vireo_mcml_rbias exists the MCML cells run on a stand-in replica with an ideal amplifier, listed in signoff/pending.
      - Stage 2: rows rbias_swing and rbias_pm, and mcml_swing on the real bias.
    * - R5
      - The first plan did not fit 60 minutes of CI on 2 cores.
@@ -40,7 +40,7 @@ The design review of the architecture found eleven cases, R1 to R11. This table 
    * - R6
      - Three buffers at 20 uA keep 0.30 V only to about 2 GHz, so a 3 GHz rate row is out of reach.
      - medium
-     - mcml_rate and dlat_rate bind at 1.0 GHz with 3 GHz as stretch rows. The tail band is 10 to 40 uA, so rate is bought with current. The buffer's pair (0.4 um) and loads (0.3 um) are kept small against the self-loading of the output node. With 1.7 fF of wiring on each rail the extracted buffer still reaches only 0.76 GHz at ss and 125 C, because the PMOS load nears saturation at the low level and the falling edge settles slowly. That miss is listed in signoff/pending.
+     - mcml_rate and dlat_rate bind at 1.0 GHz with 3 GHz as stretch rows. The tail band is 10 to 40 uA, so rate is bought with current. The buffer's pair (0.5/0.13) and loads (0.3/0.15) were sized at the nine points on a replica that sees what the cells see (doc/replica_bias.rst). With 1.7 fF of wiring on each rail the extracted buffer keeps 0.30 V up to 1.02 GHz at ss and 125 C, its least, in the whole signoff run of commit 97e6fe5.
      - Rows mcml_rate and mcml_rate_stretch on benches/mcml_buf.sp. Stage 4: dlat_rate.
    * - R7
      - Leakage 100 ns into precharge cannot show the stack effect, and gate tunnelling sets the floor at -40 and 27 C.
@@ -50,7 +50,7 @@ The design review of the architecture found eleven cases, R1 to R11. This table 
    * - R8
      - Limits of 150 ps, 1000 nA and 20 uA would not catch a factor of 2.
      - medium
-     - The locked limits are about 1.5 to 2 times the hand estimates. The extracted buffer's rising edge takes 62 ps, near the estimate, but its falling edge takes 100 to 111 ps for the reason given under R6, so mcml_delay is listed in signoff/pending.
+     - The locked limits are about 1.5 to 2 times the hand estimates. In the whole signoff run of commit 97e6fe5 the extracted buffer takes 69 to 95 ps, the falling edge being the slower one, so mcml_delay holds with 5 ps to spare.
      - The locked limits. Row mcml_delay on benches/mcml_buf.sp.
    * - R9
      - A DP-cut fault with a floating Q2 gate may be missed, and the fault had no build step.
@@ -99,13 +99,13 @@ A second reading of the plan and the specification raised five more cases. Four 
      - Not built yet (stage 6).
    * - 5
      - The tail may be set to 40 uA, but the cells were sized and tested at 20 uA.
-     - The mcml_buf bench takes IREF as a parameter and project rows hold the locked limits at 10 and 40 uA. At 40 uA delay and rate pass. At ss VBP would have to go below 0 V and stays at 0 V at all three temperatures, so the swing ends at 0.536 to 0.540 V at -40 C and 0.560 to 0.569 V at 27 C, above the row's upper limit, and at 0.475 to 0.487 V at 125 C, inside it. At 10 uA the tail mirror gives 8.9 to 9.6 uA at ss. A triode PMOS load that must keep VBP above about 0.1 V cannot span a 4 to 1 current range, so we sized the loads for the binding rows at 20 uA. Wider loads would hold 40 uA but slow the 20 uA rows further.
-     - Still open, listed as mcml_swing_iref and mcml_tail_iref, and plan:case:rbias_40ua for the bias benches.
+     - The mcml_buf bench takes IREF as a parameter and project rows hold the locked limits at 10 and 40 uA. With the resized buffer every row holds at 10 uA. At 40 uA VBP stays at 0 V at tt from 27 C and at ss at every temperature, so the swing grows to 0.80 to 0.87 V at ss and the fall there takes 107 to 112 ps, and at ff the tail carries 41.1 to 41.6 uA. A triode PMOS load sized so that the 20 uA rows hold at ss cannot span a 4 to 1 current range, so we sized the loads for the binding rows at 20 uA. doc/replica_bias.rst gives the figures of the run of commit 97e6fe5.
+     - Still open, listed as mcml_swing_iref, mcml_tail_iref and mcml_delay_iref, and plan:case:rbias_40ua for the bias benches.
 
 Second design review
 --------------------
 
-The second design review read the change that brought the first cell, with its measurements, a second simulation of the buffer outside the project and a probe of its Liberty in OpenSTA. This table holds its findings on the Liberty of vireo_mcml, M4 and S2. Their failing cases give the review's own figures. signoff times single arcs only, so whole paths are ours to test, and a project test of a chain covers both findings.
+The second design review read the change that brought the first cell, with its measurements, a second simulation of the buffer outside the project and a probe of its Liberty in OpenSTA. This table holds its findings on the buffer and its bias, M1, M2, M3 and S1, and on the Liberty of vireo_mcml, M4 and S2. Their failing cases give the review's own figures. signoff times single arcs only, so whole paths are ours to test, and a project test of a chain covers M4 and S2. Figures in the last column come from the whole ``signoff run signoff/vireo.toml`` of commit 97e6fe5.
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +116,26 @@ The second design review read the change that brought the first cell, with its m
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - M1
+     - At ss and 125 C the stand-in's replica, with no off-side input device and its tail drain elsewhere than the cells', left the cells at 0.33 V on 18 uA where VDD/3 is 0.36 V. Keeping 0.30 V was then 90 % of the swing, and the rate fell to 0.74 to 0.76 GHz.
+     - high
+     - The replica has the off-side device with its gate at the low level and the cells' tail, so its common source sits where theirs does. A copy of the on-side device above the mirror's diode puts the diode's drain where the tails' drains sit, so each tail carries IREF. doc/replica_bias.rst sets out the design, which vireo_mcml_rbias takes.
+     - Row mcml_swing, 0.354 to 0.440 V and within 1.6 % of VDD/3 at every point, and mcml_tail, 20.1 to 21.7 uA. Row rbias_swing on the real bias comes with vireo_mcml_rbias.
+   * - M2
+     - The PMOS load's resistance is 54 to 65 kOhm at the low level against 9 to 10 kOhm at the high level, so the fall settles about seven times slower than the rise (fall 100 to 111 ps, rise 62 ps).
+     - high
+     - Loads of 0.3/0.15 need a lower VBP, which keeps them further into the triode region at the low level. A pair of 0.5/0.13 switches more completely at the low swing of ss and 125 C and keeps the tail saturated at ss and -40 C. The review's pair of 0.25/0.13 is narrower than one contact needs. doc/replica_bias.rst gives the sizes we tried.
+     - Rows mcml_delay, 69 to 95 ps, and mcml_rate, 1.02 to 1.30 GHz.
+   * - M3
+     - X1 is driven by a 20 ps source, so timing X1 to X2 judges a stage whose input is no MCML waveform.
+     - medium
+     - benches/mcml_buf.sp judges only the third buffer, whose input has two buffers in front, on both edges, single-ended at mid-swing. The second buffer's delay is printed as delay_x2_ps and no row reads it. rate_ghz still means the highest clock at which the third buffer keeps 0.30 V.
+     - Row mcml_delay. tests/test_mcml_buf_bench.py checks on ideal models that a chain with a 0.36 V swing keeps 0.30 V up to within 10 % of 1/(4τ·atanh(0.30/0.36)).
+   * - S1
+     - rppd is 234 to 286 ohm/sq with 170 ppm/K, so a swing set by IREF·R moves by -10.7 to +12.1 % before IREF's own tolerance, and it ties the swing to the tail setting.
+     - high
+     - The low level is two thirds of VDD from three equal resistors, a ratio that neither the resistors' spread nor IREF reaches. The stand-in's resistors are ideal, and vireo_mcml_rbias draws them matched in rppd.
+     - Rows mcml_swing and mcml_swing_iref: at 10 uA the swing stays 0.347 to 0.440 V. Row rbias_swing comes with vireo_mcml_rbias.
    * - M4
      - An input slew spanned 15 % of the input's own 0.30 V swing (45 mV) and an output slew 15 % of VDD (180 mV). OpenSTA hands each output slew unchanged to the next cell's input, so every stage read about four times slower than it is. On three vireo_mcml_buf_1 in a chain OpenSTA gave path delays of -108 ps rising and 419 ps falling, where ngspice on the same extracted cells gave 111 and 119 ps.
      - high

@@ -37,7 +37,7 @@ Why 65 and 25 to 75
 
 The rise of an MCML output is faster than its fall, because the PMOS load's resistance is several times higher at the low level. The two rails of a pair therefore meet at about two thirds of their swing, and the next stage switches as they meet. With the delay point at 65 %, both rails of a pair reach it close to the instant the pair crosses. OpenSTA then gets about the same arrival from the A arc and the A_N arc, and the later of the two, which it keeps, is not far behind the real crossing. At 50 % the slow falling rail arrives long after the crossing, and in the runs on the coarser axis below every path read 13 to 24 % slow.
 
-We chose the shares by timing a chain of three buffers in OpenSTA and in ngspice (the chain test below) with libraries characterised at each setting. These runs used the tree of this page's commit with only vireo/thresholds.py changed, and the same slew axis and the same loads up to 3 fF, which is all that the chain puts on a cell.
+We chose the shares by timing a chain of three buffers in OpenSTA and in ngspice (the chain test below) with libraries characterised at each setting. These runs used the tree of commit 3d1835d, where the buffer still had its earlier sizes, and changed only vireo/thresholds.py. They kept the same slew axis and the loads up to 3 fF, which is all that the chain puts on a cell.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ Earlier runs on a coarser axis of five slews and five loads moved the delay poin
 Worked example at tt
 ~~~~~~~~~~~~~~~~~~~~
 
-The point of vireo_mcml_buf_1's tables at 30 ps and 4 fF, from the tt characterisation of the build of this page's commit:
+The point of vireo_mcml_buf_1's tables at 30 ps and 4 fF, from the tt characterisation of the build of commit 97e6fe5:
 
 .. list-table::
    :header-rows: 1
@@ -80,17 +80,17 @@ The point of vireo_mcml_buf_1's tables at 30 ps and 4 fF, from the tt characteri
      - 0.900 and 1.100
      - a 60 ps ramp, 30 ps between the slew points
    * - X, rising
-     - 0.804 to 1.199
-     - 1.061
-     - 0.903 and 1.101
-     - delay 81.7 ps, slew 73.4 ps
+     - 0.800 to 1.200
+     - 1.060
+     - 0.900 and 1.100
+     - delay 80.7 ps, slew 73.6 ps
    * - X_N, falling
-     - 1.199 to 0.805
-     - 1.061
-     - 1.101 and 0.903
-     - delay 52.6 ps, slew 224.4 ps
+     - 1.200 to 0.801
+     - 1.060
+     - 1.100 and 0.901
+     - delay 49.6 ps, slew 204.0 ps
 
-The falling rail reaches the delay point sooner than the rising one, since it has only 35 % of its swing to travel, but its slew is three times longer.
+The falling rail reaches the delay point sooner than the rising one, since it has only 35 % of its swing to travel, but its slew is nearly three times longer.
 
 Arcs
 ----
@@ -124,11 +124,11 @@ Limits of the tables
      - 1, 2, 3, 4, 6, 9
      - ``max_capacitance`` 9 on X and X_N
 
-The slew axis reaches 700 ps. From a sharp input the buffer's own falling output takes up to 540 ps at 9 fF at ff, and from any input on the axis no more than 695 ps, so a chain of buffers at any load stays on the table. Points were added where bilinear interpolation between them missed ngspice by more than 5 % and 2 ps. tests/test_interpolation.py simulates the middle of every slew and load interval of the A to X arc at tt and requires the table to agree within signoff's tolerance of 5 % or 2 ps.
+The slew axis reaches 700 ps. From a sharp input the buffer's own falling output takes up to 509 ps at 9 fF at ff, and from any input on the axis no more than 648 ps, so a chain of buffers at any load stays on the table. Points were added where bilinear interpolation between them missed ngspice by more than 5 % and 2 ps. tests/test_interpolation.py simulates the middle of every slew and load interval of the A to X arc at tt and requires the table to agree within signoff's tolerance of 5 % or 2 ps.
 
 Paths
 -----
 
 signoff's arcs check simulates single arcs, so whole paths are tested here. tests/test_chain.py runs OpenSTA on a chain of three vireo_mcml_buf_1 with the built Liberty, 30 ps on A and A_N and 2 fF on X and X_N, and ngspice on the same chain of extracted cells on the stand-in bias, at tt and ss, for both edges and through both rails. The path delays must agree within 10 % and the last stage's slew within 15 %, and a path that OpenSTA times negative or does not find fails. ``python -m vireo.chain --corner tt`` prints both sides stage by stage.
 
-On the build of this page's commit every path delay agrees, within +6.0 % at tt and +8.7 % at ss. The last stage's slew misses by a little at one edge of each corner, +15.3 % rising at tt and -15.4 % falling at ss. These stay in the test as listed misses, with the row plan:chain:last_slew in signoff/pending.
+On the build of commit 97e6fe5, after the buffer's resize, every path delay at tt agrees within +9.0 % and every last-stage slew within 14.1 %. At ss every path delay reads slow by 11.5 % falling and 11.6 % rising, over the 10 % bound, most of it in the second stage. The delay point of 65 % was chosen on the buffer's earlier sizes, where the delays agreed within +8.7 % at ss. The four ss delays stay in the test as listed misses, with the row plan:chain:ss_delay in signoff/pending.

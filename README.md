@@ -64,5 +64,5 @@ Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN 
 | benches/ | ngspice benches of the specification rows |
 | lef/, lib/, verilog/ | committed views, compared with fresh builds by signoff |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | Liberty conventions, the block flow, design review table and CI budget |
+| doc/ | Liberty conventions, the replica bias and the buffer's sizes, the block flow, design review table and CI budget |
 | tests/ | pytest, with our own inputs in tests/cases/ |
