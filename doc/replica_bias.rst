@@ -28,12 +28,12 @@ Design
      - ideal in the stand-in
      - Drives VBP so that REP equals LOW.
 
-The cells' high level is VDD less what the off-side current drops across the other load, and their low level is what the replica holds. Both errors come from the pair's overdrive, so the swing falls a little short of VDD/3 where the pair switches least completely, at 125 C.
+The cells' high level is VDD less what the off-side current drops across the other load, and their low level sits a few millivolts above REP, because their inputs swing a little less than the replica's. Both errors come from the pair's overdrive, so the swing falls a little short of VDD/3 where the pair switches least completely, at 125 C.
 
 Swing against VDD/3
 -------------------
 
-The least swing of the second and third buffers, against VDD/3 at each point. The earlier figures are the run of d9ab58a, whose replica had no off-side device and whose tail drain sat elsewhere than the cells'. Its buffer had the earlier sizes too. On the schematic with those earlier sizes, the new replica alone moves the swing at ss and 125 C from 0.329 to 0.352 V.
+The least swing of the second and third buffers, against VDD/3 at each point. The earlier figures are the run of d9ab58a, whose replica had no off-side device and whose tail drain sat elsewhere than the cells'. Its buffer had the earlier sizes too. On the schematic with those earlier sizes, the new replica alone, over a plain diode, moves the swing at ss and 125 C from 0.329 to 0.352 V.
 
 .. list-table::
    :header-rows: 1
