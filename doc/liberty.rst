@@ -132,3 +132,47 @@ Paths
 signoff's arcs check simulates single arcs, so whole paths are tested here. tests/test_chain.py runs OpenSTA on a chain of three vireo_mcml_buf_1 with the built Liberty, 30 ps on A and A_N and 2 fF on X and X_N, and ngspice on the same chain of extracted cells on the stand-in bias, at tt and ss, for both edges and through both rails. The path delays must agree within 10 % and the last stage's slew within 15 %, and a path that OpenSTA times negative or does not find fails. ``python -m vireo.chain --corner tt`` prints both sides stage by stage.
 
 On the build of commit 97e6fe5, after the buffer's resize, every path delay at tt agrees within +9.0 % and every last-stage slew within 14.1 %. At ss every path delay reads slow by 11.5 % falling and 11.6 % rising, over the 10 % bound, most of it in the second stage. The delay point of 65 % was chosen on the buffer's earlier sizes, where the delays agreed within +8.7 % at ss. The four ss delays stay in the test as listed misses, with the row plan:chain:ss_delay in signoff/pending.
+
+We repeated the study on the resized buffer, with libraries characterised from the tree of commit a3b0b01 and only vireo/thresholds.py changed. No setting keeps both corners inside both bounds with room to spare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay point
+     - Slew points
+     - Worst path delay error, tt and ss
+     - Worst last-stage slew error, tt and ss
+   * - 60 %
+     - 25 and 75 %
+     - +7.2 %, +2.3 %
+     - -18.6 %, -20.4 %
+   * - 62 %
+     - 22 and 78 %
+     - +6.4 %, +6.3 %
+     - +17.5 %, -14.9 %
+   * - 62 %
+     - 25 and 75 %
+     - +4.5 %, +6.0 %
+     - -16.4 %, -17.8 %
+   * - 63 %
+     - 24 and 76 %
+     - +5.4 %, +8.1 %
+     - +13.9 %, -15.5 %
+   * - 63 %
+     - 25 and 75 %
+     - +5.2 %, +7.9 %
+     - -15.2 %, -16.4 %
+   * - 64 %
+     - 25 and 75 %
+     - +7.1 %, +9.8 %
+     - -13.7 %, -14.9 %
+   * - 65 %
+     - 25 and 75 %
+     - +9.0 %, +11.6 %
+     - +14.1 %, -13.3 %
+   * - 68 %
+     - 25 and 75 %
+     - +14.5 %, +19.2 %
+     - +17.5 %, +9.2 %
+
+Only 64 % with 25 and 75 % passes, by 0.2 and 0.1 points. The bias cell replaces the stand-in in the next issue and will move every figure here, so we keep 65 % and repeat the study on the real bias rather than move the thresholds for so thin a pass.
