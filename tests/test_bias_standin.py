@@ -6,11 +6,13 @@ from pathlib import Path
 
 import pytest
 
+from vireo import mcml_buf
 from vireo.characterise import CORNERS
 from vireo.tech import KIT
 
 ROOT = Path(__file__).resolve().parents[1]
 STANDIN = ROOT / "benches" / "bias_standin.spice"
+BUFFER = ROOT / "cells" / "vireo_mcml_buf_1.spice"
 SUPPLY = {name: corner.vdd for name, corner in CORNERS.items()}
 
 
@@ -80,3 +82,35 @@ def test_missing_models_fail(tmp_path):
     assert result.returncode != 0
     assert "sg13_lv_nmos" in result.stderr
     assert values == {}
+
+
+# replica against the buffer
+
+# The stand-in carries its own copy of the buffer's sizes, so a resized buffer must take the
+# stand-in's mirror and replica with it.
+ROLES = {"XD": "tail", "XRT": "tail", "XDS": "pair", "XRON": "pair", "XROFF": "pair", "XRL": "load"}
+
+
+def replica_misfits(text, sizes):
+    wanted = {"tail": (sizes.tail_finger.w, sizes.tail_finger.l, 2), "pair": (sizes.pair.w, sizes.pair.l, 1),
+              "load": (sizes.load.w, sizes.load.l, 1)}
+    found = {}
+    for name, w, l, m in re.findall(r"^(X\w+) .* sg13_lv_[np]mos w=(\S+)u l=(\S+)u ng=1 m=(\d+)$", text, re.M):
+        found[name] = (float(w), float(l), int(m))
+    return [f"{name}: {found.get(name)} where the buffer's {role} is {wanted[role]}"
+            for name, role in ROLES.items() if found.get(name) != wanted[role]]
+
+
+def test_replica_has_the_buffers_sizes():
+    assert replica_misfits(STANDIN.read_text(), mcml_buf.read_sizes(BUFFER)) == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XRON REP VDDB RT VSS sg13_lv_nmos w=0.5u", "XRON REP VDDB RT VSS sg13_lv_nmos w=0.4u"),
+    ("XRL REP VBP VDDB VDDB sg13_lv_pmos w=0.3u l=0.15u", "XRL REP VBP VDDB VDDB sg13_lv_pmos w=0.3u l=0.13u"),
+    ("XD DD VBN VSS VSS", "XDIODE DD VBN VSS VSS"),
+])
+def test_replica_off_the_buffers_sizes_is_found(old, new):
+    text = STANDIN.read_text()
+    assert old in text
+    assert len(replica_misfits(text.replace(old, new), mcml_buf.read_sizes(BUFFER))) == 1
