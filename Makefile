@@ -42,13 +42,15 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 	signoff extract $(CONFIG) $*
 	test -s $@ || { echo "$*: signoff extract wrote no netlist" >&2; exit 1; }
 
-# characterisation, one corner a target
-lib: $(LIBERTY)
-build/lib/%/vireo_mcml.lib: $(EXTRACTED) build/lef/vireo_mcml_buf_1.lef benches/bias_standin.spice signoff/vireo.limits.toml $(SOURCES) | env
-	$(PYTHON) -m vireo.characterise --corner $* --out $@ $(MCML_CELLS)
+# Rules that write several files are pattern rules, because every GNU make runs a pattern rule
+# once for all its targets, while grouped targets (&:) need make 4.3.
 
-# One run writes every model. Rules that write several files are pattern rules, because every
-# GNU make runs a pattern rule once for all its targets, while grouped targets (&:) need make 4.3.
+# characterisation, every corner from one queue of runs
+lib: $(LIBERTY)
+$(addprefix build/%/,$(CORNERS:=/vireo_mcml.lib)): $(EXTRACTED) build/lef/vireo_mcml_buf_1.lef benches/bias_standin.spice signoff/vireo.limits.toml $(SOURCES) | env
+	$(PYTHON) -m vireo.characterise --corner $(CORNERS) --out 'build/$*/{corner}/vireo_mcml.lib' $(MCML_CELLS)
+
+# one run writes every model
 verilog: $(VERILOG)
 $(addprefix build/%/,$(CELLS:=.v)): build/lib/tt/vireo_mcml.lib $(SOURCES) | env
 	$(PYTHON) -m vireo.verilog --lib $< --out build/$* --fill $(FILL_CELLS)

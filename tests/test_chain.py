@@ -141,15 +141,29 @@ def test_deck_follows_the_characteriser():
     assert [line for line in deck.splitlines() if line.startswith("C")] == ["CX X 0 2f", "CX_N X_N 0 2f"]
 
 
+@pytest.mark.parametrize("rising", [True, False])
+def test_each_net_crosses_at_its_own_settled_level(rising):
+    deck, names = chain.deck(ch.CORNERS["tt"], rising)
+    assert deck.count("\nop\n") == 2
+    for net in chain.nets():
+        node = net.lower()
+        edge = "rise" if chain.moves_with_input(net) == rising else "fall"
+        low, high = (f"$start_{node}", f"$final_{node}") if edge == "rise" else (f"$final_{node}", f"$start_{node}")
+        assert f"let start_{node} = v({node})" in deck and f"let final_{node} = v({node})" in deck
+        assert f"let middle_{node} = {low} + {DELAY_SHARE:g}*({high} - {low})" in deck
+        assert f"meas tran cross_{node} when v({node})=$middle_{node} {edge}=1" in deck
+        assert f"cross_{node}" in names and f"slew_{node}" in names
+
+
 def test_simulation_along_each_rail():
     rise = simulation("chain_ngspice_rise.txt")
     path = chain.along(rise, "A", ["b1/X", "b2/X", "b3/X"])
-    assert path.delay == pytest.approx(112.28, abs=0.01)
-    assert path.slew == pytest.approx(55.76, abs=0.01)
+    assert path.delay == pytest.approx(114.30, abs=0.01)
+    assert path.slew == pytest.approx(56.05, abs=0.01)
     assert math.fsum(stage.delay for stage in path.stages) == pytest.approx(path.delay)
     across = chain.along(rise, "A_N", ["b1/X_N", "b2/X_N", "b3/X"])
     assert across.delay == pytest.approx(path.delay)
-    assert across.stages[0].slew == pytest.approx(93.31, abs=0.01)
+    assert across.stages[0].slew == pytest.approx(96.47, abs=0.01)
 
 
 def test_failed_measurement_fails():
@@ -179,21 +193,27 @@ def test_unknown_corner_on_the_command_line(capsys):
 def simulations(tmp_path_factory):
     folder = tmp_path_factory.mktemp("chain")
     netlist = ch.extracted_netlist(chain.CELL, "tt")
-    return {corner: chain.run_spice(ch.CORNERS[corner], netlist, folder / corner) for corner in ("tt", "ss")}
+    return {corner: chain.run_spice(ch.CORNERS[corner], netlist, folder / corner) for corner in ("tt", "ss", "ff")}
 
 
-# At ss every path delay misses by a little more than 10 %; these stay as listed misses,
-# plan:chain:ss_delay in signoff/pending.
-LISTED = {("ss", start, "delay") for start in ("A rise", "A fall", "A_N fall", "A_N rise")}
+# Listed misses, each with its row in signoff/pending. At ss every path delay misses by a little more
+# than 10 %. At ff the falling path's delay misses by a little, and the rising path's last slew by
+# far more, since OpenSTA takes it from the A_N arc, whose input is the slow falling rail.
+LISTED = {
+    **{("ss", start, "delay"): "plan:chain:ss_delay" for start in ("A rise", "A fall", "A_N fall", "A_N rise")},
+    **{("ff", start, "delay"): "plan:chain:ff_delay" for start in ("A fall", "A_N rise")},
+    **{("ff", start, "slew"): "plan:chain:ff_slew" for start in ("A rise", "A_N fall")},
+}
 
 
 @pytest.mark.built
 @pytest.mark.parametrize("figure", ["delay", "slew"])
 @pytest.mark.parametrize("start", ["A rise", "A fall", "A_N fall", "A_N rise"])
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_built_library_times_the_chain(corner, start, figure, simulations, tmp_path, request):
     if (corner, start, figure) in LISTED:
-        request.applymarker(pytest.mark.xfail(strict=True, reason="listed in signoff/pending as plan:chain:ss_delay"))
+        row = LISTED[corner, start, figure]
+        request.applymarker(pytest.mark.xfail(strict=True, reason=f"listed in signoff/pending as {row}"))
     comparisons = chain.check(corner, folder=tmp_path, simulations=simulations[corner])
     found = [miss for miss in chain.misses([c for c in comparisons if c.start == start])
              if f"OpenSTA's {figure}" in miss or "no path" in miss]

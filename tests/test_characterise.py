@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from vireo import accuracy
 from vireo import characterise as ch
 from vireo.thresholds import DELAY_SHARE, SLEW_LOWER, SLEW_UPPER
 
@@ -26,14 +27,27 @@ def case(name):
 
 
 def point_values(**changes):
-    values = {
-        "cross": 1.166667e-10, "last": 1.981333e-09,
-        "delay_x": 5.6e-11, "slew_x": 6.7e-11, "start_x": 0.846, "final_x": 1.194,
-        "delay_x_n": 6.3e-11, "slew_x_n": 1.46e-10, "start_x_n": 1.194, "final_x_n": 0.846,
-        "charge_vdd": -3.85e-14, "current_start": -1.941e-05, "current_final": -1.941e-05,
-    }
+    values = {"delay_x": 5.6e-11, "slew_x": 6.7e-11, "end_x": 1.194, "delay_x_n": 6.3e-11, "slew_x_n": 1.46e-10,
+              "end_x_n": 0.846, "charge_vdd": -1.6e-14}
     values.update(changes)
     return values
+
+
+def settled(rising=True, current_start=-1.941e-05, current_final=-1.941e-05, **changes):
+    """Operating points of an edge of the pin: X follows A and X_N goes the other way."""
+    high, low = 1.194, 0.846
+    start = {"start_x": low if rising else high, "start_x_n": high if rising else low,
+             "current_start": current_start}
+    final = {"final_x": high if rising else low, "final_x_n": low if rising else high,
+             "current_final": current_final}
+    for name, value in changes.items():
+        (start if name.startswith("start") else final)[name] = value
+    return start, final
+
+
+def edge(points=None, rising=True, **changes):
+    start, final = settled(rising, **changes)
+    return ch.Edge(start, final, points if points is not None else {ch.point_label(10.0, 4.0): point_values()})
 
 
 # kit, corner and netlist
@@ -146,32 +160,98 @@ def test_input_slew_spans_the_slew_points_of_the_swing():
 
 # decks
 
+NODESET = {"VBN": 0.4989491, "VBP": 0.2568085}
+
+
 def test_timing_deck_sweeps_the_table_in_one_run():
-    deck, names = ch.timing_deck(BUFFER, TT, True)
-    assert len(re.findall(r"^\s*tran ", deck, re.MULTILINE)) == 1
-    assert f"foreach slew {' '.join(f'{s * 1e-12:g}' for s in BUFFER.slews_ps)}" in deck
-    assert f"foreach load {' '.join(f'{c * 1e-15:g}' for c in BUFFER.loads_ff)}" in deck
-    assert "alterparam slew=$slew" in deck and "reset" in deck
-    assert "tran 1e-12 $&stop 0 1e-12" in deck
+    deck, names = ch.timing_deck(BUFFER, TT, True, NODESET)
+    points = len(BUFFER.slews_ps) * len(BUFFER.loads_ff)
+    assert len(re.findall(r"^tran ", deck, re.MULTILINE)) == points
+    assert deck.count("\nop\n") == 2
+    assert "reset" not in deck and "alterparam" not in deck
+    assert ".nodeset v(VBN)=0.498949 v(VBP)=0.256808" in deck
     assert ".option seed=1" in deck and "set num_threads=1" in deck
     assert ".lib cornerMOSlv.lib mos_tt" in deck
     assert "XBIAS VBN VBP VDDB VSS vireo_bias_standin" in deck
     assert "VDDB VDDB 0 1.2" in deck
+    assert "alter cx = 9e-15" in deck and "alter cx_n = 9e-15" in deck
     trigger = f"trig v(a) val={ch.Levels(1.2).input_delay:.6g} rise=1"
-    assert f"meas tran delay_x {trigger} targ v(x) val=$&middle_x rise=1" in deck
-    assert f"meas tran delay_x_n {trigger} targ v(x_n) val=$&middle_x_n fall=1" in deck
-    assert f"let middle_x = start_x + {DELAY_SHARE:g}*(final_x - start_x)" in deck
-    assert f"let middle_x_n = final_x_n + {DELAY_SHARE:g}*(start_x_n - final_x_n)" in deck
-    assert "meas tran slew_x_n trig v(x_n) val=$&upper_x_n fall=1 targ v(x_n) val=$&lower_x_n fall=1" in deck
-    assert "delay_x" in names and "charge_vdd" in names
+    assert f"meas tran delay_x {trigger} targ v(x) val=$middle_x rise=1" in deck
+    assert f"meas tran delay_x_n {trigger} targ v(x_n) val=$middle_x_n fall=1" in deck
+    assert "meas tran slew_x_n trig v(x_n) val=$upper_x_n fall=1 targ v(x_n) val=$lower_x_n fall=1" in deck
+    assert names == ["delay_x", "slew_x", "end_x", "delay_x_n", "slew_x_n", "end_x_n", "charge_vdd"]
+
+
+def test_thresholds_come_from_each_output_s_own_settled_levels():
+    deck, _ = ch.timing_deck(one_point(), TT, True)
+    control = deck[deck.index(".control"):]
+    # the final state is solved first, so the transient starts from the start state
+    assert control.index("alter @va[pwl] = [ 0 1.2 1 1.2 ]") < control.index("alter @va[pwl] = [ 0 0.8 1 0.8 ]")
+    for state in ("start", "final"):
+        assert f"let {state}_x = v(x)" in deck and f"let {state}_x_n = v(x_n)" in deck
+        assert f"let current_{state} = i(vdd)" in deck and f"set {state}_x_n = $&{state}_x_n" in deck
+    assert f"let middle_x = $start_x + {DELAY_SHARE:g}*($final_x - $start_x)" in deck
+    assert f"let middle_x_n = $final_x_n + {DELAY_SHARE:g}*($start_x_n - $final_x_n)" in deck
+    assert f"let lower_x_n = $final_x_n + {SLEW_LOWER:g}*($start_x_n - $final_x_n)" in deck
+    assert f"let upper_x = $start_x + {SLEW_UPPER:g}*($final_x - $start_x)" in deck
+
+
+def test_point_sources_and_window():
+    deck, _ = ch.timing_deck(one_point(180.0, 6.0), ch.CORNERS["ss"], False)
+    levels = ch.Levels(1.08)
+    times = ch.point_times(levels, 180.0, 6.0, ch.SHORT)
+    pin, complement = levels.edge(False, times.cross, times.ramp)
+    assert f"alter @va[pwl] = [ {ch.pwl(pin)} ]" in deck
+    assert f"alter @va_n[pwl] = [ {ch.pwl(complement)} ]" in deck
+    assert times.end == pytest.approx(ch.LEAD + 360e-12 + 0.65 * 360e-12)
+    assert times.stop == pytest.approx(times.end + 0.3e-9 + 0.6e-9)
+    assert f"tran 7.2e-12 {times.stop:.6g} 0 7.2e-12" in deck
+    assert f"meas tran end_x find v(x) at={times.stop - 2e-12:.6g}" in deck
+    assert f"meas tran charge_vdd integ i(vdd) from=0 to={times.stop - 2e-12:.6g}" in deck
+
+
+@pytest.mark.parametrize("slew, step", [(49.9, 2e-12), (50.1, 2.004e-12), (100.0, 4e-12), (199.9, 7.996e-12),
+                                         (200.1, 8e-12), (700.0, 8e-12)])
+def test_step_follows_the_slew_between_its_bounds(slew, step):
+    assert ch.SHORT.max_step(slew) == pytest.approx(step)
+    assert ch.REFERENCE.max_step(slew) == 1e-12
+
+
+def test_reference_window_is_fixed():
+    times = ch.point_times(ch.Levels(1.32), 700.0, 9.0, ch.REFERENCE)
+    assert (times.step, times.stop) == (1e-12, 6e-9)
+    deck, _ = ch.timing_deck(one_point(700.0, 9.0), ch.CORNERS["ff"], False, window=ch.REFERENCE)
+    assert "tran 1e-12 6e-09 0 1e-12" in deck
+
+
+@pytest.mark.parametrize("stop, fails", [(2.361e-9, True), (2.363e-9, False)])
+def test_window_must_outlast_the_ramp(stop, fails):
+    # A 700 ps slew is a 1.4 ns ramp, whose later rail ends at 50 ps + 1.4 ns + 0.65 x 1.4 ns = 2.36 ns.
+    # The last sample is 2 ps before the stop.
+    window = ch.Window(1e-12, stop)
+    deck = lambda: ch.timing_deck(one_point(700.0, 1.0), TT, True, window=window)
+    if fails:
+        with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: A rise at slew 700 ps, load 1 fF: "
+                                                       "the window ends before the input's ramp"):
+            deck()
+    else:
+        deck()
+
+
+def test_bias_deck_solves_the_stand_in_alone():
+    deck = ch.bias_deck(ch.CORNERS["ff"])
+    assert "XBIAS VBN VBP VDDB VSS vireo_bias_standin" in deck and "VDDB VDDB 0 1.32" in deck
+    assert ".temp -40" in deck and "mos_ff" in deck and "XDUT" not in deck
+    assert "echo \"nodeset ff\"" in deck and "let vbp = v(vbp)" in deck
 
 
 def test_static_deck_keeps_the_bias_on_its_own_supply():
-    deck = ch.static_deck(BUFFER, ch.CORNERS["ss"])
+    deck = ch.static_deck(BUFFER, ch.CORNERS["ss"], NODESET)
     assert "XDUT A A_N X X_N VBN_CELL VBP_CELL VDD VSS vireo_mcml_buf_1" in deck
     assert "VDDB VDDB 0 1.08" in deck
     assert deck.count("\nop\n") == 2
     assert ".temp 125" in deck and "mos_ss" in deck
+    assert ".nodeset v(VBN)=0.498949" in deck
 
 
 # ngspice output
@@ -184,8 +264,35 @@ def test_good_output_parses():
     records = parse_case("ngspice_rise_point.txt")
     found = ch.require(records, "point", ["1e-11 4e-15"], ch.timing_deck(one_point(), TT, True)[1],
                        CELL, "tt", "A rise")
-    assert found["1e-11 4e-15"]["delay_x"] == pytest.approx(5.802918e-11)
-    assert found["1e-11 4e-15"]["current_final"] == pytest.approx(-1.86439e-05)
+    assert found["1e-11 4e-15"]["delay_x"] == pytest.approx(8.290536e-11)
+    assert found["1e-11 4e-15"]["end_x_n"] == pytest.approx(0.8193131)
+
+
+def read_case(name, text=None):
+    _, names = ch.timing_deck(one_point(), TT, True)
+    return ch.read_edge(text if text is not None else case(name), one_point(), TT, "A rise", names,
+                        [ch.point_label(10.0, 4.0)], True)
+
+
+def test_settled_levels_are_read_from_their_records():
+    edge = read_case("ngspice_rise_point.txt")
+    assert edge.start == {"start_x": pytest.approx(0.7996553), "start_x_n": pytest.approx(1.199515),
+                          "current_start": pytest.approx(-2.04522e-05)}
+    assert edge.final["final_x"] == pytest.approx(1.199515)
+    assert edge.final["final_x_n"] == pytest.approx(0.7996553)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("levels start\n", "operating point\n"), "A rise: no result for levels start"),
+    (("final_x_n = 7.996553e-01\n", ""), "A rise: levels final: measurement failed: final_x_n"),
+    (("current_start = -2.04522e-05", "current_start = -2.O4522e-05"), "cannot read 'current_start = -2.O4522e-05'"),
+    (("final_x = 1.199515e+00", "final_x = inf"), "cannot read 'final_x = inf'"),
+])
+def test_missing_or_garbled_operating_point_fails(change, message):
+    text = case("ngspice_rise_point.txt")
+    assert text.count(change[0]) == 1
+    with pytest.raises(ch.CharacteriseError, match=message):
+        read_case(None, text.replace(*change))
 
 
 def test_plot_prefixes_are_dropped():
@@ -206,8 +313,7 @@ def test_failed_measurement_fails_the_cell():
         ch.require(records, "point", ["1e-11 4e-15"], ch.timing_deck(one_point(), TT, True)[1],
                    CELL, "tt", "A rise")
     message = str(error.value)
-    assert message.startswith("vireo_mcml_buf_1 at tt: A rise: point 1e-11 4e-15: measurement failed")
-    assert "delay_x, slew_x, delay_x_n, slew_x_n" in message
+    assert message == "vireo_mcml_buf_1 at tt: A rise: point 1e-11 4e-15: measurement failed: slew_x_n"
 
 
 def test_missing_point_fails():
@@ -226,7 +332,7 @@ def test_repeated_point_fails():
 @pytest.mark.parametrize("name, message", [
     ("ngspice_empty.txt", "vireo_mcml_buf_1 at tt: A rise: ngspice wrote nothing"),
     ("ngspice_truncated.txt", "vireo_mcml_buf_1 at tt: A rise: the ngspice output ends early"),
-    ("ngspice_garbled.txt", "vireo_mcml_buf_1 at tt: A rise: cannot read 'delay_x = 5.8O2918e-11'"),
+    ("ngspice_garbled.txt", "vireo_mcml_buf_1 at tt: A rise: cannot read 'delay_x = 8.29O536e-11'"),
     ("ngspice_nan.txt", "vireo_mcml_buf_1 at tt: A rise: cannot read 'slew_x_n = nan'"),
 ])
 def test_bad_output_fails(name, message):
@@ -237,35 +343,44 @@ def test_bad_output_fails(name, message):
 
 # limits of each measurement
 
+@pytest.mark.parametrize("rising", [True, False])
 @pytest.mark.parametrize("low, fails", [(0.9001, True), (0.8999, False)])
-def test_low_level_limit(low, fails):
-    values = point_values(start_x=low)
-    output = BUFFER.outputs[0]
-    check = lambda: ch.check_levels(values, output, True, ch.Levels(1.2), CELL, "tt", "slew 10 ps, load 4 fF")
+def test_low_level_limit(low, fails, rising):
+    # the settled low level of a rising output is its start, of a falling one its final level
+    settled_edge = edge(rising=rising, **{"start_x" if rising else "final_x": low})
+    name = "rise" if rising else "fall"
+    check = lambda: ch.check_levels(settled_edge, BUFFER.outputs[0], rising, ch.Levels(1.2), CELL, "tt")
     if fails:
-        with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: X rise at slew 10 ps, load 4 fF: "
-                                                       "low level 0.9001 V is above VDD - 0.30 V"):
+        with pytest.raises(ch.CharacteriseError, match=f"vireo_mcml_buf_1 at tt: X {name}: "
+                                                       "settled low level 0.9001 V is above VDD - 0.30 V"):
             check()
     else:
         check()
 
 
+@pytest.mark.parametrize("rising", [True, False])
 @pytest.mark.parametrize("high, fails", [(1.1699, True), (1.1701, False)])
-def test_high_level_limit(high, fails):
-    values = point_values(final_x=high)
-    output = BUFFER.outputs[0]
-    check = lambda: ch.check_levels(values, output, True, ch.Levels(1.2), CELL, "tt", "slew 10 ps, load 4 fF")
+def test_high_level_limit(high, fails, rising):
+    settled_edge = edge(rising=rising, **{"final_x" if rising else "start_x": high})
+    check = lambda: ch.check_levels(settled_edge, BUFFER.outputs[0], rising, ch.Levels(1.2), CELL, "tt")
     if fails:
-        with pytest.raises(ch.CharacteriseError, match="high level 1.1699 V is below VDD - 0.03 V"):
+        with pytest.raises(ch.CharacteriseError, match="settled high level 1.1699 V is below VDD - 0.03 V"):
             check()
     else:
         check()
 
 
 def test_swapped_edge_fails_the_level_check():
-    values = point_values(start_x=1.194, final_x=0.846)
     with pytest.raises(ch.CharacteriseError, match="X rise"):
-        ch.check_levels(values, BUFFER.outputs[0], True, ch.Levels(1.2), CELL, "tt", "slew 10 ps, load 4 fF")
+        ch.check_levels(edge(rising=False), BUFFER.outputs[0], True, ch.Levels(1.2), CELL, "tt")
+
+
+def test_level_check_reads_the_output_s_own_levels():
+    # X_N stuck high while X swings: the check of X_N must fail, that of X pass
+    stuck = edge(rising=True, start_x_n=1.199, final_x_n=1.199)
+    ch.check_levels(stuck, BUFFER.outputs[0], True, ch.Levels(1.2), CELL, "tt")
+    with pytest.raises(ch.CharacteriseError, match="X_N fall: settled low level 1.1990 V"):
+        ch.check_levels(stuck, BUFFER.outputs[1], False, ch.Levels(1.2), CELL, "tt")
 
 
 @pytest.mark.parametrize("slew, fails", [(0.0, True), (1e-15, False)])
@@ -351,74 +466,109 @@ def test_no_side_state_fails():
 
 # energy
 
+def times(cross, last):
+    return ch.Times(ramp=0.0, cross=cross, end=cross, step=1e-12, stop=last + ch.END_MARGIN)
+
+
 def test_internal_energy_by_hand():
     # 1 uA more than the static 19.41 uA for 100 ps, on 1.2 V, less the rising load's 3 fF x 1.2^2
-    values = point_values(cross=1e-10, last=1e-9, current_start=-19.41e-6, current_final=-19.41e-6,
-                          charge_vdd=-(19.41e-6 * 1e-9 + 1e-6 * 1e-10))
-    energy_fj = ch.internal_energy(values, 1.2, 3e-15) * 1e15
-    assert energy_fj == pytest.approx(0.12 - 4.32, abs=1e-3)
+    settled_edge = edge(current_start=-19.41e-6, current_final=-19.41e-6)
+    values = point_values(end_x=1.194, end_x_n=0.846, charge_vdd=-(19.41e-6 * 1e-9 + 1e-6 * 1e-10))
+    energy = ch.internal_energy(values, settled_edge, ["x", "x_n"], 1.2, times(1e-10, 1e-9), 3e-15, 3e-15)
+    assert energy * 1e15 == pytest.approx(0.12 - 4.32, abs=1e-3)
 
 
 def test_static_current_of_each_state_is_taken_on_its_side_of_the_crossing():
     # 19 uA until the crossing at 0.5 ns, 21 uA after it, to 2 ns, and nothing else
-    values = point_values(cross=0.5e-9, last=2e-9, current_start=-19e-6, current_final=-21e-6,
-                          charge_vdd=-(19e-6 * 0.5e-9 + 21e-6 * 1.5e-9))
-    assert ch.internal_energy(values, 1.2, 0.0) * 1e15 == pytest.approx(0.0, abs=1e-3)
+    settled_edge = edge(current_start=-19e-6, current_final=-21e-6)
+    values = point_values(end_x=1.194, end_x_n=0.846, charge_vdd=-(19e-6 * 0.5e-9 + 21e-6 * 1.5e-9))
+    energy = ch.internal_energy(values, settled_edge, ["x", "x_n"], 1.2, times(0.5e-9, 2e-9), 4e-15, 0.0)
+    assert energy * 1e15 == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("end_x, end_x_n, tail_fj", [
+    (1.184, 0.876, 1.2 * 4 * (0.010 - 0.030)),   # X 10 mV short of its level, X_N 30 mV above its own
+    (1.164, 0.856, 1.2 * 4 * (0.030 - 0.010)),   # the other way round
+])
+def test_charge_still_to_come_is_added(end_x, end_x_n, tail_fj):
+    # no supply charge beyond the static 20 uA in the window; X rises to 1.194 V and X_N falls to 0.846 V
+    settled_edge = edge(current_start=-20e-6, current_final=-20e-6)
+    values = point_values(end_x=end_x, end_x_n=end_x_n, charge_vdd=-20e-6 * 1e-9)
+    energy = ch.internal_energy(values, settled_edge, ["x", "x_n"], 1.2, times(0.2e-9, 1e-9), 4e-15, 0.0)
+    assert energy * 1e15 == pytest.approx(tail_fj, abs=1e-6)
+
+
+def one_edge(rising, delay_x, delay_x_n, **changes):
+    return edge({ch.point_label(10.0, 4.0): point_values(delay_x=delay_x, delay_x_n=delay_x_n)}, rising, **changes)
 
 
 def test_energy_is_booked_on_the_first_output_only():
-    records = {ch.point_label(10.0, 4.0): point_values()}
-    falling = {ch.point_label(10.0, 4.0): point_values(start_x=1.194, final_x=0.846, start_x_n=0.846,
-                                                         final_x_n=1.194)}
-    result = ch.tables(one_point(), TT, {True: [records], False: [falling]})
+    result = ch.tables(one_point(), TT, {True: [one_edge(True, 56e-12, 63e-12)],
+                                         False: [one_edge(False, 56e-12, 63e-12)]})
     assert "energy" in result["X"]["rise"] and "energy" in result["X"]["fall"]
     assert "energy" not in result["X_N"]["rise"]
     assert result["X"]["rise"]["delay"] == [[pytest.approx(56.0)]]
     assert result["X_N"]["fall"]["delay"] == [[pytest.approx(63.0)]]
 
 
-def edge_records(rising, delay_x, delay_x_n):
-    high, low = 1.194, 0.846
-    x_levels = dict(start_x=low, final_x=high) if rising else dict(start_x=high, final_x=low)
-    x_n_levels = dict(start_x_n=high, final_x_n=low) if rising else dict(start_x_n=low, final_x_n=high)
-    return {ch.point_label(10.0, 4.0): point_values(delay_x=delay_x, delay_x_n=delay_x_n, **x_levels, **x_n_levels)}
-
-
 def test_each_edge_lands_under_its_own_table():
     # X rises in 40 ps and falls in 90 ps; X_N falls in 45 ps as A rises and rises in 85 ps as A falls
-    result = ch.tables(one_point(), TT, {True: [edge_records(True, 40e-12, 45e-12)],
-                                         False: [edge_records(False, 90e-12, 85e-12)]})
+    result = ch.tables(one_point(), TT, {True: [one_edge(True, 40e-12, 45e-12)],
+                                         False: [one_edge(False, 90e-12, 85e-12)]})
     assert result["X"]["rise"]["delay"] == [[pytest.approx(40.0)]]
     assert result["X"]["fall"]["delay"] == [[pytest.approx(90.0)]]
     assert result["X_N"]["fall"]["delay"] == [[pytest.approx(45.0)]]
     assert result["X_N"]["rise"]["delay"] == [[pytest.approx(85.0)]]
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_slower_side_state_is_kept_in_either_order(order):
+    states = [one_edge(True, 40e-12, 45e-12), one_edge(True, 42e-12, 44e-12)]
+    states = states if order == 0 else states[::-1]
+    result = ch.tables(one_point(), TT, {True: states, False: [one_edge(False, 90e-12, 85e-12)]})
+    assert result["X"]["rise"]["delay"] == [[pytest.approx(42.0)]]
+    assert result["X_N"]["fall"]["delay"] == [[pytest.approx(45.0)]]
+
+
 def test_output_that_stops_short_of_its_level_fails():
     # X rises 0.154 V short of VDD - 0.03 V, with a delay and slew that look sound
-    records = {ch.point_label(10.0, 4.0): point_values(final_x=1.016)}
-    falling = edge_records(False, 90e-12, 85e-12)
-    with pytest.raises(ch.CharacteriseError, match="X rise at slew 10 ps, load 4 fF: high level 1.0160 V "
-                                                   "is below VDD - 0.03 V"):
-        ch.tables(one_point(), TT, {True: [records], False: [falling]})
+    with pytest.raises(ch.CharacteriseError, match="X rise: settled high level 1.0160 V is below VDD - 0.03 V"):
+        ch.tables(one_point(), TT, {True: [one_edge(True, 40e-12, 45e-12, final_x=1.016)],
+                                    False: [one_edge(False, 90e-12, 85e-12)]})
+
+
+# bias operating point
+
+BIAS_OUTPUT = "nodeset tt\nvbn = 4.989491e-01\nvbp = 2.568085e-01\nmeasured\ncharacterised\n"
+
+
+def test_bias_point_gives_the_nodeset():
+    assert ch.bias_point(BIAS_OUTPUT, TT) == {"VBN": pytest.approx(0.4989491), "VBP": pytest.approx(0.2568085)}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("vbp = 2.568085e-01\n", ""), "operating point: nodeset tt: measurement failed: vbp"),
+    (("nodeset tt", "nodeset ss"), "operating point: no result for nodeset tt"),
+    (("4.989491e-01", "4.98949le-01"), "operating point: cannot read 'vbn = 4.98949le-01'"),
+    (("characterised\n", ""), "operating point: the ngspice output ends early"),
+    (("2.568085e-01", "-1.000000e-03"), "operating point: VBP is -0.001 V, outside the rails"),
+    (("2.568085e-01", "1.200000e+00"), "operating point: VBP is 1.2 V, outside the rails"),
+])
+def test_missing_garbled_or_wrong_bias_point_fails(change, message):
+    with pytest.raises(ch.CharacteriseError, match=f"vireo_bias_standin at tt: {message}"):
+        ch.bias_point(BIAS_OUTPUT.replace(*change), TT)
 
 
 # ngspice runs
 
 def run_one(tmp_path, family, deck, netlist=SCHEMATIC, seconds=ch.DECK_SECONDS):
-    return ch.run_deck(ch.Run(family, deck, tmp_path / family.replace(" ", "_")), netlist,
-                       ch.kit_spiceinit(CELL, "tt"), CELL, "tt", seconds=seconds)
+    return ch.run_deck(ch.Run(family, deck, tmp_path / family.replace(" ", "_"), CELL, "tt", netlist),
+                       seconds=seconds)
 
 
-def simulate_point(tmp_path, netlist=SCHEMATIC):
-    cell = one_point()
-    by_edge = {}
-    for rising in (True, False):
-        deck, names = ch.timing_deck(cell, TT, rising)
-        family = f"A {'rise' if rising else 'fall'}"
-        records = ch.parse_output(run_one(tmp_path, family, deck, netlist), CELL, "tt", family)
-        by_edge[rising] = [ch.require(records, "point", [ch.point_label(10.0, 4.0)], names, CELL, "tt", family)]
-    return ch.tables(cell, TT, by_edge)
+def simulate_point(tmp_path, netlist=SCHEMATIC, cell=None, corner=TT, window=ch.SHORT):
+    job = ch.Job(cell or one_point(), corner, netlist, netlist.name)
+    return ch.characterise_cells([job], 2, tmp_path, window, static=False)[0]["tables"]
 
 
 def test_delay_against_hand_calculation(tmp_path):
@@ -462,7 +612,7 @@ def test_pin_capacitance_against_hand_calculation(tmp_path):
     """
     hand = 2 / 3 * 15.41 * 0.4 * 0.13 + 0.4 * 15.41 * 0.02942 * (1 + 0.75 / 0.40)
     assert hand == pytest.approx(1.055, abs=0.002)
-    text = run_one(tmp_path, "static", ch.static_deck(BUFFER, TT))
+    text = run_one(tmp_path, "static", ch.static_deck(BUFFER, TT, NODESET))
     leakage, capacitance = ch.statics(BUFFER, TT, ch.parse_output(text, CELL, "tt", "static"))
     for edge in ("rise", "fall"):
         assert 0.7 < capacitance["A"][edge] / hand < 1.3
@@ -486,20 +636,16 @@ def test_bias_capacitance_against_hand_calculation(tmp_path):
             "VBP": 2 * 17.52 * 0.3 * 0.13 + 4 * 0.3 * 0.02525 * 17.52}
     assert hand["VBN"] == pytest.approx(9.06, abs=0.01)
     assert hand["VBP"] == pytest.approx(1.90, abs=0.01)
-    text = run_one(tmp_path, "static", ch.static_deck(BUFFER, TT))
+    text = run_one(tmp_path, "static", ch.static_deck(BUFFER, TT, NODESET))
     _, capacitance = ch.statics(BUFFER, TT, ch.parse_output(text, CELL, "tt", "static"))
     for name in ("VBN", "VBP"):
         assert 0.7 < capacitance[name]["rise"] / hand[name] < 1.3, name
 
 
 def test_stuck_output_fails_with_cell_and_corner(tmp_path):
-    deck, names = ch.timing_deck(one_point(), TT, True)
-    records = ch.parse_output(run_one(tmp_path, "A rise", deck, CASES / "vireo_mcml_buf_1_stuck.spice"),
-                              CELL, "tt", "A rise")
-    found = ch.require(records, "point", [ch.point_label(10.0, 4.0)], names, CELL, "tt", "A rise")
-    with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: X rise at slew 10 ps, load 4 fF: "
-                                                   "low level 1.2000 V is above VDD - 0.30 V"):
-        ch.tables(one_point(), TT, {True: [found], False: [found]})
+    with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: X rise: "
+                                                   "settled low level 1.2000 V is above VDD - 0.30 V"):
+        simulate_point(tmp_path, CASES / "vireo_mcml_buf_1_stuck.spice")
 
 
 def test_ngspice_crash_fails(tmp_path):
@@ -531,7 +677,8 @@ def test_missing_kit_fails(monkeypatch):
 
 def test_energy_of_an_ideal_cell_with_a_known_supply_current(tmp_path):
     # 1 fC on 1.2 V less 4 fF x 1.2^2 of the rising output; the 19 and 21 uA of the states are leakage
-    tables = simulate_point(tmp_path, CASES / "ideal_energy_cell.spice")
+    # The ideal pair switches within a few ps, so the step is held at 1 ps for abs(ddt()) to follow it.
+    tables = simulate_point(tmp_path, CASES / "ideal_energy_cell.spice", window=ch.Window(step=1e-12))
     for edge in ("rise", "fall"):
         assert tables["X"][edge]["energy"][0][0] == pytest.approx(1.2 - 5.76, abs=0.02)
 
@@ -561,7 +708,32 @@ def test_unreadable_corner_table_fails(path, message):
         ch.read_corners(path)
 
 
+def test_several_corners_need_a_corner_in_the_liberty_name(tmp_path, capsys):
+    status = ch.main(["--corner", "tt", "ss", "--out", str(tmp_path / "x.lib"), CELL])
+    assert status == 1
+    assert "--out needs {corner} in it for several corners" in capsys.readouterr().err
+
+
 def test_netlist_with_other_port_order_fails():
     with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: .* has ports A A_N X_N X"):
         ch.check_ports(BUFFER, CASES / "vireo_mcml_buf_1_swapped_ports.spice", "tt")
     ch.check_ports(BUFFER, SCHEMATIC, "tt")
+
+
+# the built Liberty against the settled reference
+
+# Each entry is simulated again with 1 ps steps to 6 ns, the window of doc/liberty.rst's comparison.
+SETTLED = [("ff", "X", "fall", 10.0, 9.0), ("tt", "X", "rise", 700.0, 1.0), ("ss", "X_N", "fall", 180.0, 6.0)]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("corner, output, edge, slew, load", SETTLED)
+def test_built_entry_against_the_settled_reference(corner, output, edge, slew, load, tmp_path):
+    built = accuracy.read_tables(ROOT / "build" / "lib" / corner / f"{ch.LIBRARY}.lib")
+    settled = simulate_point(tmp_path, ch.extracted_netlist(CELL, corner), one_point(slew, load),
+                             ch.CORNERS[corner], ch.REFERENCE)[output][edge]
+    for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+        deviation = accuracy.Deviation((CELL, output, "A", kind, slew, load), built[CELL, output, "A", kind, slew, load],
+                                       settled[key][0][0])
+        assert not deviation.misses(), (f"{deviation.label()}: {deviation.value:g} ps in the Liberty, "
+                                        f"{deviation.reference:g} ps settled")

@@ -73,16 +73,8 @@ def test_table_between_grid_points_agrees_with_ngspice(tmp_path):
     netlist = ch.extracted_netlist(CELL, "tt")
     tables = liberty_tables(ROOT / "build" / "lib" / "tt" / f"{ch.LIBRARY}.lib", "X", "A")
     cell = dataclasses.replace(BUFFER, slews_ps=middles(BUFFER.slews_ps), loads_ff=middles(BUFFER.loads_ff))
-    runs, names = [], None
-    for rising in (True, False):
-        deck, names = ch.timing_deck(cell, TT, rising)
-        runs.append(ch.Run(f"A {'rise' if rising else 'fall'}", deck, tmp_path / ("rise" if rising else "fall")))
-    outputs = ch.run_all(runs, netlist, ch.kit_spiceinit(CELL, "tt"), CELL, "tt", 2)
-    labels = [ch.point_label(s, c) for s in cell.slews_ps for c in cell.loads_ff]
-    by_edge = {rising: [ch.require(ch.parse_output(outputs[run.family], CELL, "tt", run.family), "point", labels,
-                                   names, CELL, "tt", run.family)]
-               for rising, run in zip((True, False), runs)}
-    simulated = ch.tables(cell, TT, by_edge)["X"]
+    job = ch.Job(cell, TT, netlist, netlist.name)
+    simulated = ch.characterise_cells([job], 2, tmp_path, static=False)[0]["tables"]["X"]
 
     found = []
     for kind, edge, key in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),

@@ -26,10 +26,10 @@ SLEW_LIMIT = 0.15
 
 # simulation
 LEAD = 50e-12
+STEP = 1e-12
 STA_SECONDS = 60
 
-# The falling rails have a long tail. 2 ns after the ramp every net is within 0.1 mV of its
-# final level at tt and ss, which the levels for the thresholds need.
+# Levels come from operating points, so the window only has to hold the last crossing and slew.
 SETTLE = 2e-9
 
 # OpenSTA paths: start pin and edge, and the edge of X they launch
@@ -227,6 +227,10 @@ def deck(corner, rising):
     label = edge_label(rising)
     pin, complement = input_edges(corner.vdd, rising)
     stop = max(pin[-1][0], complement[-1][0]) + SETTLE
+    levels = ch.Levels(corner.vdd)
+    sources = (f"v{RAILS[0][0].lower()}", f"v{RAILS[0][1].lower()}")
+    before = (levels.low, levels.vdd) if rising else (levels.vdd, levels.low)
+    states = {"start": dict(zip(sources, before)), "final": dict(zip(sources, reversed(before)))}
     lines = [f"* {where(corner.name)}, {label}: written by vireo.chain"] + ch.header(cell, corner, label)[1:] + [
         f"V{RAILS[0][0]} {RAILS[0][0]} 0 PWL({ch.pwl(pin)})",
         f"V{RAILS[0][1]} {RAILS[0][1]} 0 PWL({ch.pwl(complement)})",
@@ -234,20 +238,29 @@ def deck(corner, rising):
     for stage, (a, a_n), (x, x_n) in zip(STAGES, RAILS, RAILS[1:]):
         lines.append(f"X{stage} {a} {a_n} {x} {x_n} VBN VBP VDD VSS {CELL}")
     lines += [f"C{net} {net} 0 {LOAD_FF:g}f" for net in RAILS[-1]]
+    nodes = [net.lower() for net in nets()]
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran {ch.MAX_STEP:g} {stop:.6g} 0 {ch.MAX_STEP:g}",
+        *ch.settled_levels(states, nodes),
     ]
 
-    # Each net's thresholds come from its own levels, taken as the input ramp starts and once settled.
+    # Each net's thresholds come from its own settled levels.
     names = []
     for net in nets():
         node = net.lower()
+        lines += ch.own_thresholds(node, "rise" if moves_with_input(net) == rising else "fall")
+    lines += [
+        "destroy all",
+        f"alter @{sources[0]}[pwl] = [ {ch.pwl(pin)} ]",
+        f"alter @{sources[1]}[pwl] = [ {ch.pwl(complement)} ]",
+        f"tran {STEP:g} {stop:.6g} 0 {STEP:g}",
+    ]
+    for net in nets():
+        node = net.lower()
         edge = "rise" if moves_with_input(net) == rising else "fall"
-        lines += ch.own_thresholds(node, edge, f"{LEAD:g}", f"{stop - 2e-12:.6g}")
-        lines.append(f"meas tran cross_{node} when v({node})=$&middle_{node} {edge}=1")
-        names += [f"start_{node}", f"final_{node}", f"cross_{node}", f"slew_{node}"]
+        lines += [f"meas tran cross_{node} when v({node})=$middle_{node} {edge}=1", ch.slew_measure(node, edge)]
+        names += [f"cross_{node}", f"slew_{node}"]
     lines += [
         f"echo \"edge {label}\"",
         *(f"print {name}" for name in names),
@@ -264,12 +277,15 @@ def read_simulation(text, corner, rising, names):
     label = edge_label(rising)
     family = f"chain {label}"
     records = ch.parse_output(text, CELL, corner, family)
+    nodes = [net.lower() for net in nets()]
+    settled = {state: ch.require(records, "levels", [state], ch.level_names(nodes, state), CELL, corner,
+                                 family)[state] for state in ("start", "final")}
     values = ch.require(records, "edge", [label], names, CELL, corner, family)[label]
 
     # A net that hardly moves has no meaningful delay point, so its crossing would be noise.
     for net in nets():
         node = net.lower()
-        swing = values[f"final_{node}"] - values[f"start_{node}"]
+        swing = settled["final"][f"final_{node}"] - settled["start"][f"start_{node}"]
         if (swing if moves_with_input(net) == rising else -swing) < ch.LEAST_SWING:
             raise ChainError(f"{where(corner)}: {label}: {net} moves {swing:+.3f} V, "
                              f"less than the least guaranteed swing of {ch.LEAST_SWING:.2f} V")
@@ -302,14 +318,14 @@ def run_spice(corner, netlist, folder, workers=None):
     if not netlist.is_file():
         raise ChainError(f"{where(corner.name)}: no netlist at {shown(netlist)}")
     ch.check_ports(cell, netlist, corner.name)
-    spiceinit = ch.kit_spiceinit(CELL, corner.name)
     runs, names = [], {}
     for rising in (True, False):
         text, names[rising] = deck(corner, rising)
-        runs.append(ch.Run(f"chain {edge_label(rising)}", text, folder / ("rise" if rising else "fall")))
-    outputs = ch.run_all(runs, netlist, spiceinit, CELL, corner.name, workers or min(2, ch.cores()))
-    return {rising: read_simulation(outputs[run.family], corner.name, rising, names[rising])
-            for rising, run in zip((True, False), runs)}
+        runs.append(ch.Run(f"chain {edge_label(rising)}", text, folder / ("rise" if rising else "fall"), CELL,
+                           corner.name, netlist))
+    outputs = ch.run_all(runs, workers or min(2, ch.cores()))
+    return {rising: read_simulation(output, corner.name, rising, names[rising])
+            for rising, output in zip((True, False), outputs)}
 
 
 # comparison

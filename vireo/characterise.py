@@ -2,6 +2,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -23,19 +24,29 @@ LIBRARY = "vireo_mcml"
 # vireo_mcml_rbias exists; the cell's supply current then leaves the bias out.
 BIAS_STANDIN = "benches/bias_standin.spice"
 BIAS_SUBCIRCUIT = "vireo_bias_standin"
+BIAS_PINS = ("VBN", "VBP")
 
 # signal levels
 LEAST_SWING = 0.30
 HIGH_MARGIN = 0.03
 
 # simulation
-MAX_STEP = 1e-12
 SEED = 1
 DECK_SECONDS = 900
 LEAD = 50e-12
-SETTLE = 1.5e-9
-SETTLE_PER_FARAD = 1e5
+END_MARGIN = 2e-12
 CAP_PROBE_HZ = 1e7
+
+# Each point's transient ends this long after the input's ramp, and its step follows the slew.
+# The levels come from operating points, so the window only has to hold the thresholds.
+WINDOW = 0.3e-9
+WINDOW_PER_FARAD = 1e5
+STEP_PER_SLEW = 1 / 25
+STEP_LEAST = 2e-12
+STEP_MOST = 8e-12
+
+# The pin charge of the static deck needs the Miller tail of the output, so it keeps a long window.
+CHARGE_SETTLE = 1.5e-9
 
 # markers in the ngspice output
 CLOSE = "measured"
@@ -139,18 +150,12 @@ class Levels:
         return self.vdd - HIGH_MARGIN
 
     def edge(self, rising, cross, ramp):
-        """PWL points (time, volts) of the pin and its complement for one edge.
-
-        Both cross the delay share at once. The arguments may be numbers or SPICE expressions.
-        """
+        """PWL points (time, volts) of the pin and its complement for one edge. Both cross the delay share at once."""
         start, end = (self.low, self.vdd) if rising else (self.vdd, self.low)
 
         # a rising ramp reaches the delay share after that share of its time, a falling one after the rest
         def ramp_points(first, second):
             lead = DELAY_SHARE if second > first else 1 - DELAY_SHARE
-            if isinstance(cross, str):
-                return [("0", first), (f"{{{cross}-{lead:.6g}*{ramp}}}", first),
-                        (f"{{{cross}+{1 - lead:.6g}*{ramp}}}", second)]
             return [(0.0, first), (cross - lead * ramp, first), (cross + (1 - lead) * ramp, second)]
 
         return ramp_points(start, end), ramp_points(end, start)
@@ -231,8 +236,50 @@ def area(cell, root=ROOT):
 
 # decks
 
-def header(cell, corner, family):
-    return [
+@dataclass(frozen=True)
+class Window:
+    """Maximum step and end of each point's transient. Fixed values give the settled reference."""
+    step: float | None = None
+    stop: float | None = None
+
+    def max_step(self, slew_ps):
+        if self.step is not None:
+            return self.step
+        return min(STEP_MOST, max(STEP_LEAST, STEP_PER_SLEW * slew_ps * 1e-12))
+
+    def end(self, ramp_end, load_ff):
+        if self.stop is not None:
+            return self.stop
+        return ramp_end + WINDOW + WINDOW_PER_FARAD * load_ff * 1e-15
+
+
+SHORT = Window()
+REFERENCE = Window(step=1e-12, stop=6e-9)
+
+
+@dataclass(frozen=True)
+class Times:
+    """Input ramp and transient of one table point, in s."""
+    ramp: float
+    cross: float
+    end: float
+    step: float
+    stop: float
+
+    @property
+    def last(self):
+        return self.stop - END_MARGIN
+
+
+def point_times(levels, slew_ps, load_ff, window):
+    ramp = slew_ps * 1e-12 / levels.span
+    cross = LEAD + ramp
+    end = cross + max(DELAY_SHARE, 1 - DELAY_SHARE) * ramp
+    return Times(ramp, cross, end, window.max_step(slew_ps), window.end(end, load_ff))
+
+
+def header(cell, corner, family, nodeset=None):
+    lines = [
         f"* {cell.name} at {corner.name}, {family}: written by vireo.characterise",
         f".lib cornerMOSlv.lib {corner.models}",
         f".include {cell.name}.spice",
@@ -244,85 +291,168 @@ def header(cell, corner, family):
         f"VDDB VDDB 0 {corner.vdd:g}",
         f"XBIAS VBN VBP VDDB VSS {BIAS_SUBCIRCUIT}",
     ]
+    if nodeset:
+        lines.append(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodeset.items()))
+    return lines
 
 
-def pwl(points):
-    return " ".join(f"{t if isinstance(t, str) else format(t, '.6g')} {v:.6g}" for t, v in points)
-
-
-def own_thresholds(node, edge, before, after):
-    """Control lines that set a node's delay and slew points from its levels at two times, and its slew."""
-    low, high = (f"start_{node}", f"final_{node}") if edge == "rise" else (f"final_{node}", f"start_{node}")
-    first, second = (f"lower_{node}", f"upper_{node}") if edge == "rise" else (f"upper_{node}", f"lower_{node}")
-    return [
-        f"meas tran start_{node} find v({node}) at={before}",
-        f"meas tran final_{node} find v({node}) at={after}",
-        f"let middle_{node} = {low} + {DELAY_SHARE:g}*({high} - {low})",
-        f"let lower_{node} = {low} + {SLEW_LOWER:g}*({high} - {low})",
-        f"let upper_{node} = {low} + {SLEW_UPPER:g}*({high} - {low})",
-        f"meas tran slew_{node} trig v({node}) val=$&{first} {edge}=1 targ v({node}) val=$&{second} {edge}=1",
-    ]
-
-
-def timing_deck(cell, corner, rising):
-    """One edge of the input pair at every table point, equal loads on both outputs."""
-    levels = Levels(corner.vdd)
-    edge = "rise" if rising else "fall"
-    pin_points, complement_points = levels.edge(rising, "cross", "ramp")
-    lines = header(cell, corner, f"{cell.pin} {edge}") + [
-        f".param slew={cell.slews_ps[0]:g}p load={cell.loads_ff[0]:g}f",
-        f".param ramp={{slew/{levels.span:.6g}}} cross={{{LEAD:g}+ramp}}",
-        f"V{cell.pin} {cell.pin} 0 PWL({pwl(pin_points)})",
-        f"V{cell.complement} {cell.complement} 0 PWL({pwl(complement_points)})",
-        *(f"C{output.name} {output.name} 0 {{load}}" for output in cell.outputs),
-        f"XDUT {' '.join(cell.ports)} {cell.name}",
+def bias_deck(corner):
+    """The stand-in's operating point, whose VBN and VBP seed every deck of the corner."""
+    lines = [
+        f"* {BIAS_SUBCIRCUIT} at {corner.name}, operating point: written by vireo.characterise",
+        f".lib cornerMOSlv.lib {corner.models}",
+        f".include {Path(BIAS_STANDIN).name}",
+        f".option seed={SEED}",
+        f".temp {corner.temp:g}",
+        f"VDDB VDDB 0 {corner.vdd:g}",
+        "VSS VSS 0 0",
+        f"XBIAS VBN VBP VDDB VSS {BIAS_SUBCIRCUIT}",
         ".control",
         "set num_threads=1",
-        f"foreach slew {' '.join(f'{s * 1e-12:g}' for s in cell.slews_ps)}",
-        f"  foreach load {' '.join(f'{c * 1e-15:g}' for c in cell.loads_ff)}",
-        "    alterparam slew=$slew",
-        "    alterparam load=$load",
-        "    reset",
-        f"    let cross = {LEAD:g} + $slew/{levels.span:.6g}",
-        f"    let stop = cross + $slew/{levels.span:.6g} + {SETTLE:g} + {SETTLE_PER_FARAD:g}*$load",
-        "    let last = stop - 2e-12",
-        f"    tran {MAX_STEP:g} $&stop 0 {MAX_STEP:g}",
-    ]
-    trigger = f"trig v({cell.pin.lower()}) val={levels.input_delay:.6g} {edge}=1"
-    names = ["cross", "last"]
-    for output in cell.outputs:
-        node = output.name.lower()
-        out_edge = "fall" if output.inverting == rising else "rise"
-
-        lines += [f"    {line}" for line in own_thresholds(node, out_edge, "1e-12", "$&last")] + [
-            f"    meas tran delay_{node} {trigger} targ v({node}) val=$&middle_{node} {out_edge}=1",
-        ]
-        names += [f"delay_{node}", f"slew_{node}", f"start_{node}", f"final_{node}"]
-    names += ["charge_vdd", "current_start", "current_final"]
-    lines += [
-        "    meas tran charge_vdd integ i(vdd) from=0 to=$&last",
-        "    meas tran current_start find i(vdd) at=1e-12",
-        "    meas tran current_final find i(vdd) at=$&last",
-        "    echo \"point $slew $load\"",
-        *(f"    print {name}" for name in names),
-        f"    echo \"{CLOSE}\"",
-        "    destroy all",
-        "  end",
-        "end",
+        "op",
+        *(f"let {name.lower()} = v({name.lower()})" for name in BIAS_PINS),
+        f"echo \"nodeset {corner.name}\"",
+        *(f"print {name.lower()}" for name in BIAS_PINS),
+        f"echo \"{CLOSE}\"",
         f"echo \"{END}\"",
         "quit",
         ".endc",
         ".end",
     ]
+    return "\n".join(lines) + "\n"
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def hold(source, level):
+    return f"alter @{source}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]"
+
+
+def level_names(nodes, state):
+    return [f"{state}_{node}" for node in nodes] + [f"current_{state}"]
+
+
+def settled_levels(states, nodes):
+    """Control lines that solve the operating point of the final and then the start state.
+
+    states maps 'start' and 'final' to the level each source holds. The levels of the nodes and
+    the supply current are printed as a record and kept in variables of the same names, which
+    the thresholds read. The start state comes last, so the first transient begins from it.
+    """
+    lines = []
+    for state in ("final", "start"):
+        names = level_names(nodes, state)
+        lines += [
+            *(hold(source, level) for source, level in states[state].items()),
+            "op",
+            *(f"let {state}_{node} = v({node})" for node in nodes),
+            f"let current_{state} = i(vdd)",
+            f"echo \"levels {state}\"",
+            *(f"print {name}" for name in names),
+            f"echo \"{CLOSE}\"",
+            *(f"set {name} = $&{name}" for name in names),
+        ]
+    return lines
+
+
+def own_thresholds(node, edge):
+    """Control lines that set a node's delay and slew points from its settled levels."""
+    low, high = (f"$start_{node}", f"$final_{node}") if edge == "rise" else (f"$final_{node}", f"$start_{node}")
+    lines = []
+    for name, share in (("middle", DELAY_SHARE), ("lower", SLEW_LOWER), ("upper", SLEW_UPPER)):
+        lines += [f"let {name}_{node} = {low} + {share:g}*({high} - {low})",
+                  f"set {name}_{node} = $&{name}_{node}"]
+    return lines
+
+
+def slew_measure(node, edge):
+    first, second = ("lower", "upper") if edge == "rise" else ("upper", "lower")
+    return (f"meas tran slew_{node} trig v({node}) val=${first}_{node} {edge}=1 "
+            f"targ v({node}) val=${second}_{node} {edge}=1")
+
+
+def input_states(cell, levels, rising):
+    """Levels of the pin's and the complement's sources before and after the edge."""
+    pin, complement = f"v{cell.pin.lower()}", f"v{cell.complement.lower()}"
+    low, high = levels.low, levels.vdd
+    before = {pin: low, complement: high} if rising else {pin: high, complement: low}
+    return {"start": before, "final": {pin: before[complement], complement: before[pin]}}
+
+
+def output_nodes(cell):
+    return [output.name.lower() for output in cell.outputs]
+
+
+def timing_deck(cell, corner, rising, nodeset=None, window=SHORT):
+    """One edge of the input pair at every table point, equal loads on both outputs.
+
+    The outputs' levels are the operating points of the two input states, so each point's
+    transient only has to reach the thresholds.
+    """
+    levels = Levels(corner.vdd)
+    edge = "rise" if rising else "fall"
+    states = input_states(cell, levels, rising)
+    pin, complement = f"v{cell.pin.lower()}", f"v{cell.complement.lower()}"
+    nodes = output_nodes(cell)
+    lines = header(cell, corner, f"{cell.pin} {edge}", nodeset) + [
+        *(f"V{name} {name} 0 PWL({pwl([(0.0, states['start'][source]), (1.0, states['start'][source])])})"
+          for name, source in ((cell.pin, pin), (cell.complement, complement))),
+        *(f"C{output.name} {output.name} 0 {cell.loads_ff[0]:g}f" for output in cell.outputs),
+        f"XDUT {' '.join(cell.ports)} {cell.name}",
+        ".control",
+        "set num_threads=1",
+        *settled_levels(states, nodes),
+    ]
+    for output in cell.outputs:
+        lines += own_thresholds(output.name.lower(), "fall" if output.inverting == rising else "rise")
+    lines.append("destroy all")
+
+    trigger = f"trig v({cell.pin.lower()}) val={levels.input_delay:.6g} {edge}=1"
+    names = []
+    for output in cell.outputs:
+        node = output.name.lower()
+        names += [f"delay_{node}", f"slew_{node}", f"end_{node}"]
+    names.append("charge_vdd")
+    for slew in cell.slews_ps:
+        for load in cell.loads_ff:
+            times = point_times(levels, slew, load, window)
+            if times.last <= times.end:
+                raise CharacteriseError(f"{where(cell.name, corner.name)}: {cell.pin} {edge} at "
+                                        f"{point_words(slew, load)}: the window ends before the input's ramp")
+            pin_points, complement_points = levels.edge(rising, times.cross, times.ramp)
+            lines += [
+                f"alter @{pin}[pwl] = [ {pwl(pin_points)} ]",
+                f"alter @{complement}[pwl] = [ {pwl(complement_points)} ]",
+                *(f"alter c{output.name.lower()} = {load * 1e-15:g}" for output in cell.outputs),
+                f"tran {times.step:g} {times.stop:.6g} 0 {times.step:g}",
+            ]
+            for output in cell.outputs:
+                node = output.name.lower()
+                out_edge = "fall" if output.inverting == rising else "rise"
+                lines += [
+                    f"meas tran delay_{node} {trigger} targ v({node}) val=$middle_{node} {out_edge}=1",
+                    slew_measure(node, out_edge),
+                    f"meas tran end_{node} find v({node}) at={times.last:.6g}",
+                ]
+            lines += [
+                f"meas tran charge_vdd integ i(vdd) from=0 to={times.last:.6g}",
+                f"echo \"point {point_label(slew, load)}\"",
+                *(f"print {name}" for name in names),
+                f"echo \"{CLOSE}\"",
+                "destroy all",
+            ]
+    lines += [f"echo \"{END}\"", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
 
 
-def static_deck(cell, corner):
+def static_deck(cell, corner, nodeset=None):
     """Supply current in each state, input charge over swing and the bias pins' capacitance."""
     levels = Levels(corner.vdd)
     ports = [f"{p}_CELL" if p in cell.bias else p for p in cell.ports]
     pin, complement = f"v{cell.pin.lower()}", f"v{cell.complement.lower()}"
-    lines = header(cell, corner, "static") + [
+    lines = header(cell, corner, "static", nodeset) + [
         *(f"VPROBE_{name} {name}_CELL {name} DC 0 AC 0" for name in cell.bias),
         f"V{cell.pin} {cell.pin} 0 PWL(0 {levels.low:.6g} 1 {levels.low:.6g})",
         f"V{cell.complement} {cell.complement} 0 PWL(0 {corner.vdd:.6g} 1 {corner.vdd:.6g})",
@@ -334,8 +464,8 @@ def static_deck(cell, corner):
 
     for state, pin_level, complement_level in static_states(cell, levels):
         lines += [
-            f"alter @{pin}[pwl] = [ 0 {pin_level:.6g} 1 {pin_level:.6g} ]",
-            f"alter @{complement}[pwl] = [ 0 {complement_level:.6g} 1 {complement_level:.6g} ]",
+            hold(pin, pin_level),
+            hold(complement, complement_level),
             "op",
             "let current = i(vdd)",
             f"echo \"state {state}\"",
@@ -345,17 +475,19 @@ def static_deck(cell, corner):
         ]
 
     # charge over swing at the middle slew
-    ramp = cell.slews_ps[len(cell.slews_ps) // 2] * 1e-12 / levels.span
+    slew = cell.slews_ps[len(cell.slews_ps) // 2]
+    ramp = slew * 1e-12 / levels.span
     cross = LEAD + ramp
-    stop = cross + ramp + SETTLE + SETTLE_PER_FARAD * cell.standard_load_ff * 1e-15
+    stop = cross + ramp + CHARGE_SETTLE + WINDOW_PER_FARAD * cell.standard_load_ff * 1e-15
+    step = SHORT.max_step(slew)
     for rising in (True, False):
         pin_points, complement_points = levels.edge(rising, cross, ramp)
         lines += [
             f"alter @{pin}[pwl] = [ {pwl(pin_points)} ]",
             f"alter @{complement}[pwl] = [ {pwl(complement_points)} ]",
-            f"tran {MAX_STEP:g} {stop:.6g} 0 {MAX_STEP:g}",
-            f"meas tran charge_pin integ i({pin}) from=0 to={stop - 2e-12:.6g}",
-            f"meas tran charge_complement integ i({complement}) from=0 to={stop - 2e-12:.6g}",
+            f"tran {step:g} {stop:.6g} 0 {step:g}",
+            f"meas tran charge_pin integ i({pin}) from=0 to={stop - END_MARGIN:.6g}",
+            f"meas tran charge_complement integ i({complement}) from=0 to={stop - END_MARGIN:.6g}",
             f"echo \"edge {cell.pin} {'rise' if rising else 'fall'}\"",
             "print charge_pin charge_complement",
             f"echo \"{CLOSE}\"",
@@ -363,10 +495,7 @@ def static_deck(cell, corner):
         ]
 
     # bias pins, small signal with the stand-in holding the operating point
-    lines += [
-        f"alter @{pin}[pwl] = [ 0 {levels.low:.6g} 1 {levels.low:.6g} ]",
-        f"alter @{complement}[pwl] = [ 0 {corner.vdd:.6g} 1 {corner.vdd:.6g} ]",
-    ]
+    lines += [hold(pin, levels.low), hold(complement, corner.vdd)]
     for name in cell.bias:
         probe = f"vprobe_{name.lower()}"
         lines += [
@@ -391,7 +520,7 @@ def static_states(cell, levels):
 # ngspice output
 
 VALUE = re.compile(r"^\s*(?:[a-z0-9]+\.)?([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-MARKER = re.compile(r"^(point|state|edge|bias)\s+(.+?)\s*$")
+MARKER = re.compile(r"^(point|levels|state|edge|bias|nodeset)\s+(.+?)\s*$")
 
 
 def number(text):
@@ -460,14 +589,20 @@ class Run:
     family: str
     deck: str
     folder: Path
+    cell: str
+    corner: str
+    netlist: Path | None = None
 
 
-def run_deck(run, netlist, spiceinit, cell, corner, seconds=DECK_SECONDS):
+def run_deck(run, seconds=DECK_SECONDS):
+    label = f"{where(run.cell, run.corner)}: {run.family}"
+    spiceinit = kit_spiceinit(run.cell, run.corner)
     if run.folder.exists():
         shutil.rmtree(run.folder)
     run.folder.mkdir(parents=True)
     shutil.copy(spiceinit, run.folder / ".spiceinit")
-    shutil.copy(netlist, run.folder / f"{cell}.spice")
+    if run.netlist is not None:
+        shutil.copy(run.netlist, run.folder / f"{run.cell}.spice")
     shutil.copy(ROOT / BIAS_STANDIN, run.folder / Path(BIAS_STANDIN).name)
     (run.folder / "deck.sp").write_text(run.deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
@@ -475,14 +610,12 @@ def run_deck(run, netlist, spiceinit, cell, corner, seconds=DECK_SECONDS):
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run.folder, env=environment,
                               capture_output=True, text=True, timeout=seconds)
     except FileNotFoundError:
-        raise CharacteriseError(f"{where(cell, corner)}: {run.family}: ngspice is not on PATH")
+        raise CharacteriseError(f"{label}: ngspice is not on PATH")
     except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{where(cell, corner)}: {run.family}: ngspice ran past {seconds} s")
+        raise CharacteriseError(f"{label}: ngspice ran past {seconds} s")
     (run.folder / "ngspice.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise CharacteriseError(
-            f"{where(cell, corner)}: {run.family}: ngspice exited with {done.returncode}; "
-            f"see {run.folder / 'ngspice.log'}")
+        raise CharacteriseError(f"{label}: ngspice exited with {done.returncode}; see {run.folder / 'ngspice.log'}")
     return done.stdout
 
 
@@ -490,27 +623,69 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def run_all(runs, netlist, spiceinit, cell, corner, workers):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {run.family: pool.submit(run_deck, run, netlist, spiceinit, cell, corner) for run in runs}
-        return {family: future.result() for family, future in futures.items()}
+def run_all(runs, workers):
+    """The runs in one queue on every worker, started in the order given; their outputs in that order.
+
+    The first failure cancels the runs not yet started and is raised.
+    """
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = [pool.submit(run_deck, run) for run in runs]
+        return [future.result() for future in futures]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
 # reduction
 
-def check_levels(values, output, out_rising, levels, cell, corner, words):
+@dataclass(frozen=True)
+class Edge:
+    """One input edge: the settled levels of its start and final states and each point's record."""
+    start: dict
+    final: dict
+    points: dict
+
+
+def bias_point(text, corner):
+    records = parse_output(text, BIAS_SUBCIRCUIT, corner.name, "operating point")
+    values = require(records, "nodeset", [corner.name], [name.lower() for name in BIAS_PINS],
+                     BIAS_SUBCIRCUIT, corner.name, "operating point")[corner.name]
+    nodeset = {}
+    for name in BIAS_PINS:
+        value = values[name.lower()]
+        if not 0 < value < corner.vdd:
+            raise CharacteriseError(f"{where(BIAS_SUBCIRCUIT, corner.name)}: operating point: {name} is "
+                                    f"{value:g} V, outside the rails")
+        nodeset[name] = value
+    return nodeset
+
+
+def read_edge(text, cell, corner, family, names, labels, rising):
+    """The levels are checked ahead of the points, since a stuck output also fails its measurements."""
+    records = parse_output(text, cell.name, corner.name, family)
+    nodes = output_nodes(cell)
+    settled = {state: require(records, "levels", [state], level_names(nodes, state), cell.name, corner.name,
+                              family)[state] for state in ("start", "final")}
+    for output in cell.outputs:
+        check_levels(Edge(settled["start"], settled["final"], {}), output, output.inverting != rising,
+                     Levels(corner.vdd), cell.name, corner.name)
+    points = require(records, "point", labels, names, cell.name, corner.name, family)
+    return Edge(settled["start"], settled["final"], points)
+
+
+def check_levels(edge, output, out_rising, levels, cell, corner):
     """The output must start and end at its logic levels, or its thresholds mean nothing."""
     node = output.name.lower()
-    start, final = values[f"start_{node}"], values[f"final_{node}"]
+    start, final = edge.start[f"start_{node}"], edge.final[f"final_{node}"]
     low, high = (start, final) if out_rising else (final, start)
-    edge = "rise" if out_rising else "fall"
+    name = "rise" if out_rising else "fall"
     if low > levels.zero:
         raise CharacteriseError(
-            f"{where(cell, corner)}: {output.name} {edge} at {words}: low level {low:.4f} V "
+            f"{where(cell, corner)}: {output.name} {name}: settled low level {low:.4f} V "
             f"is above VDD - {LEAST_SWING:.2f} V")
     if high < levels.one:
         raise CharacteriseError(
-            f"{where(cell, corner)}: {output.name} {edge} at {words}: high level {high:.4f} V "
+            f"{where(cell, corner)}: {output.name} {name}: settled high level {high:.4f} V "
             f"is below VDD - {HIGH_MARGIN:.2f} V")
 
 
@@ -522,17 +697,20 @@ def check_slew(values, output, out_rising, cell, corner, words):
             f"{where(cell, corner)}: {output.name} {edge} at {words}: slew {slew:g} s is not positive")
 
 
-def internal_energy(values, vdd, rising_load):
+def internal_energy(values, edge, nodes, vdd, times, load, rising_load):
     """Supply energy of one edge beyond leakage and the rising outputs' C VDD^2, in J.
 
-    Leakage is the supply current of the first state until the crossing and
-    of the second after it. The load term is what STA adds back as switching
-    energy, so the two together are the edge's energy from the supply.
+    Leakage is the settled supply current of the start state until the crossing and of the
+    final state after it. The window ends before a slow output has settled, so the charge that
+    the supply has still to give, each load times its output's distance from the settled level,
+    is added. The load term is what STA adds back as switching energy, so the two together are
+    the edge's energy from the supply.
     """
     supply = -values["charge_vdd"] * vdd
-    cross, last = values["cross"], values["last"]
-    static = -vdd * (values["current_start"] * cross + values["current_final"] * (last - cross))
-    return supply - static - rising_load * vdd * vdd
+    static = -vdd * (edge.start["current_start"] * times.cross
+                     + edge.final["current_final"] * (times.last - times.cross))
+    tail = vdd * load * sum(edge.final[f"final_{node}"] - values[f"end_{node}"] for node in nodes)
+    return supply - static + tail - rising_load * vdd * vdd
 
 
 def slowest(tables):
@@ -549,14 +727,14 @@ def largest(values):
     return max(values)
 
 
-def tables(cell, corner, by_edge):
+def tables(cell, corner, by_edge, window=SHORT):
     """Timing tables of each output and energy tables of the first, indexed [slew][load].
 
-    by_edge maps True (the pin rises) and False to one list of point records
-    for each side state. Both outputs switch on every edge, so the edge's
-    energy is booked once, on the first output.
+    by_edge maps True (the pin rises) and False to one Edge for each side state. Both outputs
+    switch on every edge, so the edge's energy is booked once, on the first output.
     """
     levels = Levels(corner.vdd)
+    nodes = output_nodes(cell)
     result = {output.name: {} for output in cell.outputs}
     for rising, side_states in by_edge.items():
         rising_outputs = sum(1 for output in cell.outputs if output.inverting != rising)
@@ -564,21 +742,21 @@ def tables(cell, corner, by_edge):
             node = output.name.lower()
             out_rising = output.inverting != rising
             delays, slews, energies = [], [], []
-            for records in side_states:
+            for edge in side_states:
+                check_levels(edge, output, out_rising, levels, cell.name, corner.name)
                 delay, slew, energy = [], [], []
                 for s in cell.slews_ps:
                     delay.append([])
                     slew.append([])
                     energy.append([])
                     for c in cell.loads_ff:
-                        values = records[point_label(s, c)]
-                        words = point_words(s, c)
-                        check_levels(values, output, out_rising, levels, cell.name, corner.name, words)
-                        check_slew(values, output, out_rising, cell.name, corner.name, words)
+                        values = edge.points[point_label(s, c)]
+                        check_slew(values, output, out_rising, cell.name, corner.name, point_words(s, c))
                         delay[-1].append(values[f"delay_{node}"] * 1e12)
                         slew[-1].append(values[f"slew_{node}"] * 1e12)
-                        energy[-1].append(
-                            internal_energy(values, corner.vdd, rising_outputs * c * 1e-15) * 1e15)
+                        times = point_times(levels, s, c, window)
+                        energy[-1].append(internal_energy(values, edge, nodes, corner.vdd, times, c * 1e-15,
+                                                          rising_outputs * c * 1e-15) * 1e15)
                 delays.append(delay)
                 slews.append(slew)
                 energies.append(energy)
@@ -628,84 +806,142 @@ def statics(cell, corner, records):
     return leakage, capacitance
 
 
-# whole cell
+# whole library
 
-def characterise(cell_name, corner_name, netlist, kit=KIT, workers=None, runs_root=None, netlist_label=None):
+@dataclass(frozen=True)
+class Job:
+    cell: Cell
+    corner: Corner
+    netlist: Path
+    label: str
+
+
+def characterise_cells(jobs, workers=None, runs_root=None, window=SHORT, static=True):
+    """Results of every job from one queue of runs on every worker.
+
+    One operating point of the bias a corner goes first, since its VBN and VBP seed every deck
+    of that corner. The timing decks, the longest runs, are queued ahead of the static ones.
+    """
+    folder = Path(runs_root or ROOT / "build" / "characterise")
+    workers = workers or cores()
+    for job in jobs:
+        if not Path(job.netlist).is_file():
+            raise CharacteriseError(f"{where(job.cell.name, job.corner.name)}: no netlist at {job.netlist}")
+        check_ports(job.cell, job.netlist, job.corner.name)
+
+    # bias operating points
+    corners = list(dict.fromkeys(job.corner for job in jobs))
+    bias_runs = [Run("operating point", bias_deck(corner), folder / corner.name / "bias", BIAS_SUBCIRCUIT,
+                     corner.name) for corner in corners]
+    nodesets = {corner.name: bias_point(text, corner)
+                for corner, text in zip(corners, run_all(bias_runs, workers))}
+
+    # every deck
+    timing, fixed, names = [], [], {}
+    for job in jobs:
+        cell, corner = job.cell, job.corner
+        place = folder / corner.name / cell.name
+        for rising in (True, False):
+            edge = "rise" if rising else "fall"
+            deck, names[cell.name, corner.name, rising] = timing_deck(cell, corner, rising, nodesets[corner.name],
+                                                                      window)
+            timing.append(Run(f"{cell.pin} {edge}", deck, place / edge, cell.name, corner.name, job.netlist))
+        if static:
+            fixed.append(Run("static", static_deck(cell, corner, nodesets[corner.name]), place / "static",
+                             cell.name, corner.name, job.netlist))
+    runs = timing + fixed
+    outputs = {(run.cell, run.corner, run.family): text for run, text in zip(runs, run_all(runs, workers))}
+
+    # reduction
+    results = []
+    for job in jobs:
+        cell, corner = job.cell, job.corner
+        labels = [point_label(s, c) for s in cell.slews_ps for c in cell.loads_ff]
+        by_edge = {}
+        for rising in (True, False):
+            family = f"{cell.pin} {'rise' if rising else 'fall'}"
+            by_edge[rising] = [read_edge(outputs[cell.name, corner.name, family], cell, corner, family,
+                                         names[cell.name, corner.name, rising], labels, rising)]
+        result = {"cell": cell, "corner": corner, "tables": tables(cell, corner, by_edge, window),
+                  "netlist": job.label}
+        if static:
+            records = parse_output(outputs[cell.name, corner.name, "static"], cell.name, corner.name, "static")
+            leakage, capacitance = statics(cell, corner, records)
+            result.update(leakage=leakage, cell_leakage=largest(list(leakage.values())), capacitance=capacitance)
+        results.append(result)
+    return results
+
+
+def characterise(cell_name, corner_name, netlist, kit=KIT, workers=None, runs_root=None, netlist_label=None,
+                 window=SHORT):
     if cell_name not in CELLS:
         raise CharacteriseError(f"{where(cell_name, corner_name)}: not a cell of {LIBRARY}")
     if corner_name not in CORNERS:
         raise CharacteriseError(f"{where(cell_name, corner_name)}: no such corner, only {', '.join(CORNERS)}")
     check_kit(kit, cell_name, corner_name)
-    cell, corner = CELLS[cell_name], CORNERS[corner_name]
     netlist = Path(netlist)
-    if not netlist.is_file():
-        raise CharacteriseError(f"{where(cell_name, corner_name)}: no netlist at {netlist}")
-    check_ports(cell, netlist, corner_name)
-    spiceinit = kit_spiceinit(cell_name, corner_name)
-    folder = Path(runs_root or ROOT / "build" / "characterise") / corner.name / cell.name
+    job = Job(CELLS[cell_name], CORNERS[corner_name], netlist, netlist_label or netlist.name)
+    return characterise_cells([job], workers, runs_root, window)[0]
 
-    runs, names = [], None
-    for rising in (True, False):
-        deck, names = timing_deck(cell, corner, rising)
-        edge = "rise" if rising else "fall"
-        runs.append(Run(f"{cell.pin} {edge}", deck, folder / edge))
-    runs.append(Run("static", static_deck(cell, corner), folder / "static"))
-    outputs = run_all(runs, netlist, spiceinit, cell.name, corner.name, workers or cores())
 
-    labels = [point_label(s, c) for s in cell.slews_ps for c in cell.loads_ff]
-    by_edge = {}
-    for rising in (True, False):
-        family = f"{cell.pin} {'rise' if rising else 'fall'}"
-        records = parse_output(outputs[family], cell.name, corner.name, family)
-        by_edge[rising] = [require(records, "point", labels, names, cell.name, corner.name, family)]
-    leakage, capacitance = statics(cell, corner, parse_output(outputs["static"], cell.name, corner.name, "static"))
-    return {
-        "cell": cell,
-        "corner": corner,
-        "tables": tables(cell, corner, by_edge),
-        "leakage": leakage,
-        "cell_leakage": largest(list(leakage.values())),
-        "capacitance": capacitance,
-        "netlist": netlist_label or netlist.name,
-    }
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m vireo.characterise")
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--corner", required=True, nargs="+")
+    parser.add_argument("--out", required=True, help="the Liberty to write; {corner} stands for each corner's name")
     parser.add_argument("--kit", default=KIT)
     parser.add_argument("--workers", type=int, default=cores())
     parser.add_argument("--netlist", help="characterise this netlist instead of the extracted one (one cell)")
+    parser.add_argument("--reference", action="store_true",
+                        help="the settled reference: a 1 ps step and a 6 ns window at every point")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "characterise",
+                        help="the folder of the run folders")
     args = parser.parse_args(argv)
 
     try:
         if args.netlist and len(args.cells) != 1:
             raise CharacteriseError("--netlist takes exactly one cell")
-        results = []
-        for name in args.cells:
-            check_kit(args.kit, name, args.corner)
-            if name not in CELLS:
-                raise CharacteriseError(f"{where(name, args.corner)}: not a cell of {LIBRARY}")
-            if args.netlist:
-                netlist, label = Path(args.netlist), args.netlist
-            else:
-                netlist = extracted_netlist(name, args.corner)
-                label = f"build/extracted/{name}.spice"
-            cell_area = area(name)
-            start = time.monotonic()
-            result = characterise(name, args.corner, netlist, kit=args.kit, workers=args.workers,
-                                  netlist_label=label)
-            result["area"] = cell_area
-            results.append(result)
-            print(f"{name} at {args.corner}: {time.monotonic() - start:.1f} s")
-        args.out.parent.mkdir(parents=True, exist_ok=True)
-        args.out.write_text(liberty.library(results, LIBRARY))
+        if len(args.corner) > 1 and "{corner}" not in args.out:
+            raise CharacteriseError("--out needs {corner} in it for several corners")
+        jobs = []
+        for corner_name in args.corner:
+            for name in args.cells:
+                check_kit(args.kit, name, corner_name)
+                if name not in CELLS:
+                    raise CharacteriseError(f"{where(name, corner_name)}: not a cell of {LIBRARY}")
+                if corner_name not in CORNERS:
+                    raise CharacteriseError(f"{where(name, corner_name)}: no such corner, only {', '.join(CORNERS)}")
+                if args.netlist:
+                    netlist, label = Path(args.netlist), args.netlist
+                else:
+                    netlist = extracted_netlist(name, corner_name)
+                    label = f"build/extracted/{name}.spice"
+                jobs.append(Job(CELLS[name], CORNERS[corner_name], netlist, label))
+        areas = {name: area(name) for name in args.cells}
+
+        start, cpu = time.monotonic(), children_cpu()
+        results = characterise_cells(jobs, args.workers, args.runs, REFERENCE if args.reference else SHORT)
+        print(f"{len(args.cells)} cell(s) at {', '.join(args.corner)}: {time.monotonic() - start:.1f} s, "
+              f"ngspice CPU {children_cpu() - cpu:.1f} s on {args.workers} worker(s)")
+
+        written = []
+        for corner_name in args.corner:
+            at_corner = [dict(result, area=areas[result["cell"].name]) for result in results
+                         if result["corner"].name == corner_name]
+            out = Path(args.out.format(corner=corner_name))
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(liberty.library(at_corner, LIBRARY))
+            written.append(out)
     except (CharacteriseError, liberty.LibertyError) as error:
         print(f"vireo.characterise: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.out}")
+    for out in written:
+        print(f"wrote {out}")
     return 0
 
 
