@@ -31,7 +31,7 @@ CONTROL = """\
 set noaskquit
 save v(n1) v(n1_n) v(nLAST) v(nLAST_n)
 
-* 72 ns at the characteriser's 1 ps step
+* 72 ns at a 1 ps step
 tran 1p 72n 0 1p
 let in = v(n1) - v(n1_n)
 let out = v(nLAST) - v(nLAST_n)

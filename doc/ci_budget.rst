@@ -29,7 +29,7 @@ CI runs ``.ci/run`` on a machine with two cores and must end within 60 minutes. 
    * - Kit reference check of the characteriser
      - 3 min
 
-The largest single simulation will be the adder bench, with about 530 devices, run once at each of the three corners. It does not exist yet, so we time a proxy of the same size, ``benches/ci_proxy.sp``: 106 vireo_mcml_buf_1 in a chain on the stand-in bias, driven by a 0.5 GHz differential clock, over 72 ns at the characteriser's maximum time step of 1 ps. Every stage switches on every edge, so the proxy is a busy circuit for its size. We write the deck with ``python benches/ci_proxy.py --out benches/ci_proxy.sp`` and do not edit it by hand.
+The largest single simulation will be the adder bench, with about 530 devices, run once at each of the three corners. It does not exist yet, so we time a proxy of the same size, ``benches/ci_proxy.sp``: 106 vireo_mcml_buf_1 in a chain on the stand-in bias, driven by a 0.5 GHz differential clock, over 72 ns at a maximum time step of 1 ps, the characteriser's step when we measured it. Every stage switches on every edge, so the proxy is a busy circuit for its size. We write the deck with ``python benches/ci_proxy.py --out benches/ci_proxy.sp`` and do not edit it by hand.
 
 Measurements
 ------------
@@ -71,7 +71,7 @@ The proxy and bench runs below used the buffer as first drawn, with 0.5 um loads
 A whole CI run
 --------------
 
-A clean clone of commit 3d1835d ran ``.ci/run`` held to two cores, with an empty HOME, as ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``. It ended with SIGNOFF OPEN, and its timed steps took 369 s in all. These are the step times it printed, against the budget lines they fall under. The earlier run of 250e457 took 5 minutes 8 seconds in all. Since then the Liberty tables grew from 5 by 5 to 10 slews by 6 loads, which took characterisation from 59 s to 109 s, and the tests that need the built views were added.
+A clean clone of commit ec9d632 ran ``.ci/run`` held to two cores, with an empty HOME, as ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``. It ended with SIGNOFF OPEN, and its timed steps took 434 s in all. These are the step times it printed, against the budget lines they fall under. Characterisation of the three corners took 30 s, against 109 s in the run of commit 3d1835d and 168 s in the last clean-clone run of commit ed3cd27, before the settled levels and the one queue. The tests on the built views now also run the chain at ff, three entries against the settled reference and the input charge at tt and ff.
 
 .. list-table::
    :header-rows: 1
@@ -81,32 +81,160 @@ A clean clone of commit 3d1835d ran ``.ci/run`` held to two cores, with an empty
      - Time
      - Budget line
    * - environment (venv and pinned packages)
-     - 52 s
+     - 77 s
      - Environment and pytest, 3 min
    * - pytest
-     - 20 s
+     - 30 s
      - Environment and pytest, 3 min
    * - GDS, LEF and extraction
-     - 17 s
+     - 28 s
      - GDS, LEF, extraction, 3 min
    * - characterisation, tt, ss and ff
-     - 109 s
+     - 30 s
      - Characterisation, 12 min
-   * - pytest on the built views (chain and interpolation tests)
-     - 32 s
+   * - pytest on the built views (chain, interpolation, settled reference and input charge tests)
+     - 42 s
      - Characterisation, 12 min
    * - place and route of vireo_demo
-     - 2 s
+     - 5 s
      - Block place and route, 4 min
-   * - signoff run (DRC 59 s, abutment 52 s, routed 28 s, logic 28 s, arcs 66 s, spec 136 s, checks side by side)
-     - 137 s
+   * - signoff run (DRC 60 s, abutment 89 s, routed 69 s, logic 40 s, arcs 108 s, spec 220 s, checks side by side)
+     - 222 s
      - the three signoff lines, 30 min
+
+Characterisation cost
+---------------------
+
+doc/liberty.rst describes how a table point runs now. Each point starts from the settled state of its deck, with ``alter`` in place of ``reset``, and its window and step follow its slew and load.
+
+Old and new side by side
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+We characterised one corner of vireo_mcml_buf_1 with the characteriser of commit 807cf31, which reset and re-solved every point and ran it at a 1 ps step to a fixed window, and with that of commit ec9d632, one after the other on the same two cores, twice. Each run was ``/usr/bin/time taskset -c 4,5 python -m vireo.characterise --corner tt --out ... vireo_mcml_buf_1`` in a work tree of its commit, with two workers. The CPU is the user and system time of the process and its ngspice children. Other jobs ran on the machine's remaining cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Round
+     - Commit 807cf31, wall and CPU
+     - Commit ec9d632, wall and CPU
+     - CPU ratio
+   * - 1
+     - 68.1 s, 133.2 s
+     - 9.2 s, 17.3 s
+     - 7.7
+   * - 2
+     - 65.8 s, 130.0 s
+     - 9.5 s, 18.4 s
+     - 7.1
+
+Cost a point
+~~~~~~~~~~~~
+
+Run alone on one core, the decks of vireo_mcml_buf_1 at tt took 7.3 s for the rising edge and 5.6 s for the falling one, 0.107 s a point over 120 points with the models' load of about 0.3 s a deck included. The static deck took 0.5 s and the bias operating point 0.3 s. A corner of the buffer is therefore about 14 s of ngspice CPU. A buffer deck simulates 12 devices, the cell's six and the stand-in's six, so a point costs about 9 ms a device.
+
+None of our clocked cells exists yet, so ``python -m benches.cost_probe`` measures the preamble on the kit's latch sg13g2_dlhq_1 with the same step and window rule and the axes of vireo_mcml. A point of GATE to Q that first writes the old state and closes the latch cost 1.54 and 1.80 times a point of D to Q on the same cell in two runs on one core of the development machine (``taskset -c 6``). The kit's inverter, NAND2, XOR2, A21O and latch cost 8 to 11 ms a device a point in the same runs, close to the buffer's 9 ms.
+
+Projection of the planned library
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The projection below takes 9 ms a device a point, a preamble factor of 1.7 on every point of a clocked cell, constraint tables of 3 by 3 found by bisection of 8 steps, and 0.9 s a cell and corner for its static deck and the bias point. Device counts of the planned cells are our estimates from their circuits in the architecture, with the stand-in's six devices on every MCML deck. Tables are 10 slews by 6 loads. A point is one input edge of one side state, with every output of the cell measured in the same transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices in a deck
+     - Static points
+     - Clocked points
+     - Bisections
+     - CPU a corner
+   * - vireo_mcml_buf_1
+     - 12
+     - 120
+     - 0
+     - 0
+     - 14 s
+   * - vireo_mcml_xor2_1
+     - 16
+     - 480
+     - 0
+     - 0
+     - 69 s
+   * - vireo_mcml_mux2_1
+     - 16
+     - 1440
+     - 0
+     - 0
+     - 206 s
+   * - vireo_mcml_dlat_1
+     - 16
+     - 120
+     - 120
+     - 36
+     - 117 s
+   * - vireo_mcml_term_1
+     - none
+     - 0
+     - 0
+     - 0
+     - 1 s
+   * - vireo_dcvs_nand2_1
+     - 6
+     - 480
+     - 0
+     - 0
+     - 27 s
+   * - vireo_dycml_nand2_1
+     - 15
+     - 0
+     - 480
+     - 72
+     - 241 s
+   * - vireo_stcml_nand2_1
+     - 26
+     - 0
+     - 480
+     - 72
+     - 417 s
+   * - vireo_stcml_xor2_1
+     - 28
+     - 0
+     - 480
+     - 72
+     - 449 s
+   * - vireo_stcml_a21o_1
+     - 29
+     - 0
+     - 960
+     - 108
+     - 803 s
+
+The three corners take 117 minutes of CPU, 58.6 minutes on two cores, almost five times the line of 12 minutes. The self-timed cells are three quarters of it. Three means that the architecture names bring it down, each estimated on the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Means
+     - Where it applies
+     - Saving on two cores, three corners
+   * - Skip side states in which the output does not toggle
+     - half the side states of vireo_mcml_mux2_1 and vireo_dcvs_nand2_1
+     - 2.9 min
+   * - Stop each setup and hold bisection after 5 of its 8 steps, once the bracket is inside the arcs tolerance
+     - every bisection
+     - 9.9 min
+   * - Take 3 loads in place of 6 over the self-timed cells' 2 to 1 band
+     - the clocked points of the four self-timed cells
+     - 11.6 min
+
+With all three the projection is 34.3 minutes on two cores, 2.9 times the 12-minute line, and the line is not met. Of what remains, the static cells take 5.4 minutes, the clocked arcs 12.3 and the constraints 16.4, 15.3 of them on the self-timed cells' data pins. The projection rests on estimated device counts and on a preamble measured on a kit latch, so the first clocked deck of our own is timed before the line is taken as met, as the architecture asks.
 
 What the figures mean
 ---------------------
 
-At the characteriser's 1 ps step the adder bench does not fit. One proxy run takes 24.5 minutes as signoff runs it, so the three corners take about 49 minutes on two cores, two runs side by side and then the third. That is four times the spec step's 12 minutes and most of the whole CI. Two threads for one run do not rescue it, since the second thread saved only about a fifth of the time.
+At a 1 ps step the adder bench does not fit. One proxy run takes 24.5 minutes as signoff runs it, so the three corners take about 49 minutes on two cores, two runs side by side and then the third. That is four times the spec step's 12 minutes and most of the whole CI. Two threads for one run do not rescue it, since the second thread saved only about a fifth of the time.
 
-The adder bench judges errors, the least swing, a delay limit of 1500 ps and a DC leakage, none of which needs the 1 ps step that the characteriser keeps for its 2 ps arc tolerance. On the proxy a 10 ps step moves the delay through 105 stages by 0.03 % and leaves the swing unchanged, in a seventh of the time. The adder bench is therefore to bound its step at 10 ps and its vector list at 72 ns. Its three corners then take about 7 minutes on two cores, and the mcml_buf bench adds about 3 minutes for all its rows at three corners, which leaves about 2 minutes of the spec step's 12 for the later single-cell benches and the fault. That margin is thin, so each new bench states its run time when it is added.
+The adder bench judges errors, the least swing, a delay limit of 1500 ps and a DC leakage, none of which needs a 1 ps step. On the proxy a 10 ps step moves the delay through 105 stages by 0.03 % and leaves the swing unchanged, in a seventh of the time. The adder bench is therefore to bound its step at 10 ps and its vector list at 72 ns. Its three corners then take about 7 minutes on two cores, and the mcml_buf bench adds about 3 minutes for all its rows at three corners, which leaves about 2 minutes of the spec step's 12 for the later single-cell benches and the fault. That margin is thin, so each new bench states its run time when it is added.
 
 One small cell takes 20 s of DRC, most of it the fixed cost of loading the deck three times. With the two fill cells beside the buffer, DRC of the three cells took 44 s and the abutment pairs 47 s. The routed check of vireo_demo, DRC and LVS of 20 cells, took 32 s, and its place and route 2 s. Both grow with the block, which will hold the adder and every other row cell.

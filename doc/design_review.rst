@@ -36,7 +36,7 @@ The design review of the architecture found eleven cases, R1 to R11. This table 
      - The first plan did not fit 60 minutes of CI on 2 cores.
      - high
      - The block bench runs at the three corners only, latch constraint tables are 3 by 3, time steps are bounded, and CI prints the time of each step. The first issue measured a DRC run and a 530-device transient before the adder exists.
-     - doc/ci_budget.rst, and the step times that .ci/run prints. A 530-device proxy takes 24.5 minutes at the characteriser's 1 ps step and 3.6 minutes at 10 ps with the same result, so the adder bench bounds its step at 10 ps.
+     - doc/ci_budget.rst, and the step times that .ci/run prints. A 530-device proxy takes 24.5 minutes at a 1 ps step and 3.6 minutes at 10 ps with the same result, so the adder bench bounds its step at 10 ps.
    * - R6
      - Three buffers at 20 uA keep 0.30 V only to about 2 GHz, so a 3 GHz rate row is out of reach.
      - medium
@@ -146,3 +146,38 @@ The second design review read the change that brought the first cell, with its m
      - high
      - Each input of vireo_mcml is characterised across the swing that the replica holds on MCML outputs at every corner and load, so a threshold on an output and on the input it drives is the same voltage. The least guaranteed swing stays the bound on output levels in the logic check, as under R10. doc/liberty.rst states the input swing.
      - tests/test_chain.py, as for M4.
+
+Review of the characteriser
+---------------------------
+
+The review after the fills, the chainable Liberty and the resized buffer measured the characteriser's cost and accuracy outside the project. This table holds its findings on the characteriser, L1, L2, L3 and F4. Its other findings concern the bias cell, the tests and the clocked cells, and come with the issues that build those. Figures in the last column come from the build of commit ec9d632 (doc/liberty.rst and doc/ci_budget.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - Each point read the output's final level at the end of a fixed window. At ff, 10 ps and 9 fF the falling X had not settled by then, so its transition entry was 44 ps and its delay entry 4.7 ps short.
+     - high
+     - A point's start and final levels are the operating points of the input's two states. The window only has to hold the thresholds.
+     - Every entry at tt, ss and ff lies within 0.33 ps of a settled 1 ps reference. A built test in tests/test_characterise.py holds three entries, the ff fall of X at 10 ps and 9 fF among them, to 0.5 ps or 0.5 %.
+   * - L2
+     - One point cost about 1 s of CPU, mostly a re-parse, a fresh operating point and a 1 ps transient long after the last threshold.
+     - high
+     - ``alter`` in place of ``reset``, ``.nodeset`` of the bias a corner, a window of 0.3 ns plus a load term after the ramp, a step of slew/25 between 2 and 8 ps, and one queue of runs for every cell and corner.
+     - One corner of vireo_mcml_buf_1 takes 7.1 to 7.7 times less CPU. doc/ci_budget.rst gives the runs and projects the planned library.
+   * - L3
+     - OpenSTA read held-out chains up to 11.7 % slow, and the first stage was already slow, which pointed at the pin capacitance and at L1.
+     - medium
+     - The pin capacitance was checked against the charge a driving buffer delivers, and agrees within 0.1 %. The chain test runs at ff too. Its misses stay listed.
+     - tests/test_chain.py at tt, ss and ff, and tests/test_input_charge.py. Rows plan:chain:ss_delay, plan:chain:ff_delay and plan:chain:ff_slew.
+   * - F4
+     - The other budget lines sum to 43 minutes, so CI fails once characterisation passes 17 minutes, and the clocked cells hold most of the arcs and need a preamble at every point.
+     - medium
+     - The characteriser that takes every shape of cell, in the next issues, is to skip side states in which the output does not toggle, stop its setup and hold bisection early, and give the self-timed cells 3 loads over their 2 to 1 band. One deck of our own clocked cells with its preamble is timed before the line is taken as met.
+     - The projection in doc/ci_budget.rst, which still exceeds the 12-minute line.

@@ -28,7 +28,7 @@ Each threshold is a share of the pin's own swing, at inputs and outputs alike.
      - 75
      - upper slew point, on the same scale
 
-The characteriser drives each input pair across VDD/3, from VDD - VDD/3 to VDD, because the replica holds every MCML output at that swing. A and A_N are straight ramps that cross the input delay point at the same instant, as signoff's arcs check drives them. An output's levels are taken from its own waveform, before the edge and once it has settled, and its delay and slew points follow from them. The least guaranteed swing of 0.30 V is not a threshold. It bounds the output levels instead: the characteriser stops if an output's low level is above VDD - 0.30 V or its high level below VDD - 0.03 V, and signoff's logic check holds the same bounds through ``levels`` in signoff/vireo.toml.
+The characteriser drives each input pair across VDD/3, from VDD - VDD/3 to VDD, because the replica holds every MCML output at that swing. A and A_N are straight ramps that cross the input delay point at the same instant, as signoff's arcs check drives them. An output's levels are the DC operating points of the input's two states, with its load and bias, and its delay and slew points follow from them. The least guaranteed swing of 0.30 V is not a threshold. It bounds the output levels instead: the characteriser stops if an output's low level is above VDD - 0.30 V or its high level below VDD - 0.03 V, and signoff's logic check holds the same bounds through ``levels`` in signoff/vireo.toml.
 
 An output slew therefore spans the same share of a swing as the input slew of the next cell, and OpenSTA can hand it on unchanged. Before this convention the input slew spanned 15 % of a 0.30 V input swing and the output slew 15 % of VDD, so every hop read four times slower than it was.
 
@@ -64,7 +64,7 @@ Earlier runs on a coarser axis of five slews and five loads moved the delay poin
 Worked example at tt
 ~~~~~~~~~~~~~~~~~~~~
 
-The point of vireo_mcml_buf_1's tables at 30 ps and 4 fF, from the tt characterisation of the build of commit 97e6fe5:
+The point of vireo_mcml_buf_1's tables at 30 ps and 4 fF, from the tt characterisation of the build of commit ec9d632:
 
 .. list-table::
    :header-rows: 1
@@ -83,14 +83,91 @@ The point of vireo_mcml_buf_1's tables at 30 ps and 4 fF, from the tt characteri
      - 0.800 to 1.200
      - 1.060
      - 0.900 and 1.100
-     - delay 80.7 ps, slew 73.6 ps
+     - delay 80.8 ps, slew 73.6 ps
    * - X_N, falling
-     - 1.200 to 0.801
+     - 1.200 to 0.800
      - 1.060
-     - 1.100 and 0.901
-     - delay 49.6 ps, slew 204.0 ps
+     - 1.100 and 0.900
+     - delay 49.7 ps, slew 204.5 ps
 
 The falling rail reaches the delay point sooner than the rising one, since it has only 35 % of its swing to travel, but its slew is nearly three times longer.
+
+Characterisation
+----------------
+
+Each table point is one transient inside a deck that covers one input edge of one cell at one corner, so the models load once a deck. The deck first solves the operating points of the input's final and start states. Those give every output's settled levels, from which its thresholds follow, and the supply current of each state. The points then follow one another with ``alter`` of the input sources and the loads, without ``reset``, so ngspice neither parses the deck again nor solves a fresh operating point from nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - Setting
+   * - Levels
+     - operating points of the input's two states, with the point's bias
+   * - End of a point's transient
+     - 0.3 ns plus 1e5 s/F times the load after the later rail of the input ramp ends
+   * - Maximum step
+     - the input slew over 25, held between 2 and 8 ps
+   * - Bias
+     - ``.nodeset`` of VBN and VBP from one operating point of the bias a corner
+   * - Runs
+     - one queue for every cell and corner, one ngspice a run, as many at once as there are cores
+
+The window only has to hold the delay and slew points, since the levels do not come from it. A slow fall whose lower slew point lies outside the window fails its measurement and stops the cell, so a window that is too short cannot pass unseen.
+
+Energy needs the whole settling tail, which the window cuts. Each energy entry therefore adds the charge the supply has still to give after the window, each output's load times its distance from its settled level. In the build of commit ec9d632 this adds -0.58 fJ to the edge's -15.5 fJ at ff, 10 ps and 9 fF, the point with the longest tail. The comparison below holds every energy entry against the reference's 6 ns window.
+
+The static deck solves the leakage of each state, the charge into each input over its swing at the middle slew with a window of 1.5 ns plus the load term, which the Miller tail of the output needs, and the bias pins' capacitance from a small-signal probe.
+
+Accuracy against a settled reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference is the same characterisation with a 1 ps step and every point's window running to 6 ns. We compared every table entry of the build of commit ec9d632 with it::
+
+    python -m vireo.characterise --reference --runs build/reference/runs --corner tt ss ff \
+        --out 'build/reference/{corner}/vireo_mcml.lib' vireo_mcml_buf_1
+    python -m vireo.accuracy --corner tt ss ff
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst delay or slew
+     - Largest share
+     - Worst energy
+   * - tt
+     - +0.26 ps (+0.19 %), X rise slew at 180 ps and 6 fF
+     - +10.6 % of a 0.37 ps delay (+0.04 ps), X rise at 400 ps and 1 fF
+     - +0.028 fJ (+0.33 %), largest share +1.1 % (0.016 fJ) at 1 fF
+   * - ss
+     - -0.15 ps (-0.15 %), X fall slew at 120 ps and 1 fF
+     - +0.24 % (+0.08 ps), X rise at 180 ps and 1 fF
+     - +0.012 fJ (+0.18 %), largest share +0.6 % (0.007 fJ) at 1 fF
+   * - ff
+     - +0.33 ps (+0.31 %), X rise slew at 180 ps and 4 fF
+     - +5.1 % of a 2.9 ps delay (+0.15 ps), X rise at 270 ps and 1 fF
+     - +0.053 fJ (+0.77 %), largest share +2.0 % (0.035 fJ) at 1 fF
+
+Every one of the 2880 delay and slew entries lies within 0.5 ps or 0.5 % of the reference. The tables of commit 807cf31, which read the final level at the end of a fixed window with a 1 ps step, missed that bound in 80 entries at tt, 44 at ss and 188 at ff. Their worst was the ff fall of X at 10 ps and 9 fF, where the output had not settled by the window's end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - X fall at ff, 10 ps, 9 fF
+     - Reference
+     - Commit 807cf31
+     - Commit ec9d632
+   * - delay (ps)
+     - 118.28
+     - 113.63
+     - 118.37
+   * - transition (ps)
+     - 552.71
+     - 508.71
+     - 552.79
+
+tests/test_characterise.py simulates three entries again with the reference's step and window on every CI run, among them this one, and holds the built Liberty to 0.5 ps or 0.5 % of them. tests/test_accuracy.py tests the comparison itself.
 
 Arcs
 ----
@@ -124,14 +201,47 @@ Limits of the tables
      - 1, 2, 3, 4, 6, 9
      - ``max_capacitance`` 9 on X and X_N
 
-The slew axis reaches 700 ps. From a sharp input the buffer's own falling output takes up to 509 ps at 9 fF at ff, and from any input on the axis no more than 648 ps, so a chain of buffers at any load stays on the table. Points were added where bilinear interpolation between them missed ngspice by more than 5 % and 2 ps. tests/test_interpolation.py simulates the middle of every slew and load interval of the A to X arc at tt and requires the table to agree within signoff's tolerance of 5 % or 2 ps.
+The slew axis reaches 700 ps. From a sharp input the buffer's own falling output takes up to 553 ps at 9 fF at ff, and from any input on the axis no more than 657 ps, so a chain of buffers at any load stays on the table. Points were added where bilinear interpolation between them missed ngspice by more than 5 % and 2 ps. tests/test_interpolation.py simulates the middle of every slew and load interval of the A to X arc at tt and requires the table to agree within signoff's tolerance of 5 % or 2 ps.
 
 Paths
 -----
 
-signoff's arcs check simulates single arcs, so whole paths are tested here. tests/test_chain.py runs OpenSTA on a chain of three vireo_mcml_buf_1 with the built Liberty, 30 ps on A and A_N and 2 fF on X and X_N, and ngspice on the same chain of extracted cells on the stand-in bias, at tt and ss, for both edges and through both rails. The path delays must agree within 10 % and the last stage's slew within 15 %, and a path that OpenSTA times negative or does not find fails. ``python -m vireo.chain --corner tt`` prints both sides stage by stage.
+signoff's arcs check simulates single arcs, so whole paths are tested here. tests/test_chain.py runs OpenSTA on a chain of three vireo_mcml_buf_1 with the built Liberty, 30 ps on A and A_N and 2 fF on X and X_N, and ngspice on the same chain of extracted cells on the stand-in bias, at tt, ss and ff, for both edges and through both rails. The ngspice side takes each net's levels from the operating points of the two input states, as the characteriser does. The path delays must agree within 10 % and the last stage's slew within 15 %, and a path that OpenSTA times negative or does not find fails. ``python -m vireo.chain --corner tt`` prints both sides stage by stage.
 
-On the build of commit 97e6fe5, after the buffer's resize, every path delay at tt agrees within +9.0 % and every last-stage slew within 14.1 %. At ss every path delay reads slow by 11.5 % falling and 11.6 % rising, over the 10 % bound, most of it in the second stage. The delay point of 65 % was chosen on the buffer's earlier sizes, where the delays agreed within +8.7 % at ss. The four ss delays stay in the test as listed misses, with the row plan:chain:ss_delay in signoff/pending.
+The table gives the worst errors of OpenSTA against ngspice on the build of commit ec9d632, and at ff also on the Liberty of commit 807cf31, whose fixed window left the slow falls short.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising path delay
+     - Falling path delay
+     - Last rising slew
+     - Last falling slew
+   * - tt
+     - +9.1 %
+     - +7.5 %
+     - +14.2 %
+     - -12.0 %
+   * - ss
+     - +11.7 %
+     - +11.6 %
+     - +6.1 %
+     - -13.5 %
+   * - ff
+     - +7.1 %
+     - +10.7 %
+     - +23.1 %
+     - -10.1 %
+   * - ff, commit 807cf31
+     - +7.0 %
+     - +10.6 %
+     - +22.9 %
+     - -10.3 %
+
+The settled tables hardly move the chain, whose 2 fF loads settle within the old window too. At ss every path delay reads slow by more than the 10 % bound, most of it in the second stage. The delay point of 65 % was chosen on the buffer's earlier sizes, where the delays agreed within +8.7 % at ss. At ff the falling path reads 10.7 % slow, and the last rising slew 23.1 % slow, because OpenSTA takes it from the A_N arc, whose input is the slow falling rail, and that rail is slowest at ff. These misses stay in the test as strict xfails, with the rows plan:chain:ss_delay, plan:chain:ff_delay and plan:chain:ff_slew in signoff/pending.
+
+The first stage of every path already reads slow in OpenSTA, so we checked the pin capacitance against a second measure. tests/test_input_charge.py drives the A and A_N of one buffer from a second buffer through zero-volt sources and divides the charge each rail delivers over the edge by that rail's own swing, with levels from the operating points and a window of 4 ns. On the build of commit ec9d632 the result lies within 0.1 % of the Liberty capacitance on both edges at every corner (1.2034 fF against 1.2033 fF at tt, 1.1829 against 1.1823 at ss, 1.2294 against 1.2293 at ff), and the test holds it within 2 % at tt and ff. The whole charge is therefore right, and we read the first stage's error as a matter of when it arrives. Part of it is Miller charge that follows the slow fall of the receiver's X_N, after the driver has passed its delay point, while a single capacitance loads the driver with all of it from the start.
 
 We repeated the study on the resized buffer, with libraries characterised from the tree of commit a3b0b01 and only vireo/thresholds.py changed. No setting keeps both corners inside both bounds with room to spare.
 

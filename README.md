@@ -31,7 +31,7 @@ The rows under plan: in signoff/pending track each of these until it is built.
 | Command | What it does |
 |---|---|
 | `make` | Builds every cell's GDS, LEF, extracted netlist, Liberty at tt, ss and ff, and Verilog, and places and routes the block vireo_demo, into build/ |
-| `make test` | Runs pytest, rebuilds every view from source, runs the tests that need the built views (the chain and interpolation tests) and runs `signoff run signoff/vireo.toml` whole |
+| `make test` | Runs pytest, rebuilds every view from source, runs the tests that need the built views (the chain, interpolation, settled reference and input charge tests) and runs `signoff run signoff/vireo.toml` whole |
 
 Both set up the Python environment in .venv from requirements.txt on first use. `make views` copies a fresh build into the committed views (lef/, lib/, verilog/). CI runs `.ci/run`, which installs what it needs, calls `make test`, prints signoff/pending and the time each step took.
 
@@ -59,7 +59,7 @@ Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN 
 | Folder | Contents |
 |---|---|
 | cells/ | schematics, written as the circuits' source |
-| vireo/ | layout generators, the row frame, LEF writer, characteriser, Liberty and Verilog writers |
+| vireo/ | layout generators, the row frame, LEF writer, characteriser and its comparison with a settled reference, Liberty and Verilog writers |
 | block/ | the netlist generator of vireo_demo, its OpenROAD flow and the KLayout script that streams its GDS |
 | benches/ | ngspice benches of the specification rows |
 | lef/, lib/, verilog/ | committed views, compared with fresh builds by signoff |
