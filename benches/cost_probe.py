@@ -1,15 +1,13 @@
 import argparse
 import os
 import re
-import resource
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from vireo.characterise import (CELLS, CLOSE, CORNERS, END, END_MARGIN, LEAD, ROOT, SEED, SHORT, CharacteriseError,
-                                kit_spiceinit, parse_output, point_label, pwl, require, settled_levels)
+                                Run, children_cpu, parse_output, point_label, pwl, require, run_deck,
+                                settled_levels)
 from vireo.tech import KIT
 from vireo.thresholds import SLEW_LOWER, SLEW_UPPER
 
@@ -167,35 +165,14 @@ def measures(arc):
     return names + [f"start_{output}"] if arc.preamble else names
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(arc, name, text, folder):
     """CPU seconds of one deck, and its records. Decks run one at a time, so the children's CPU is its own."""
-    label = f"{arc.cell}, {arc.kind}, {name} deck"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(kit_spiceinit(arc.cell, CORNER.name), folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
     before = children_cpu()
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=DECK_SECONDS)
-    except FileNotFoundError:
-        raise CharacteriseError(f"{label}: ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{label}: ngspice ran past {DECK_SECONDS} s")
+    output = run_deck(Run(f"{arc.kind}, {name} deck", text, folder, arc.cell, CORNER.name), DECK_SECONDS)
     seconds = children_cpu() - before
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise CharacteriseError(f"{label}: ngspice exited with {done.returncode}; see {folder / 'ngspice.log'}")
     if seconds <= 0:
-        raise CharacteriseError(f"{label}: no CPU time was counted")
-    return seconds, parse_output(done.stdout, arc.cell, CORNER.name, f"{arc.kind}, {name} deck")
+        raise CharacteriseError(f"{arc.cell}, {arc.kind}, {name} deck: no CPU time was counted")
+    return seconds, parse_output(output, arc.cell, CORNER.name, f"{arc.kind}, {name} deck")
 
 
 def check(arc, records, name, points):

@@ -532,9 +532,10 @@ def test_slower_side_state_is_kept_in_either_order(order):
 
 def test_output_that_stops_short_of_its_level_fails():
     # X rises 0.154 V short of VDD - 0.03 V, with a delay and slew that look sound
+    text = case("ngspice_rise_point.txt")
+    assert text.count("final_x = 1.199515e+00") == 1
     with pytest.raises(ch.CharacteriseError, match="X rise: settled high level 1.0160 V is below VDD - 0.03 V"):
-        ch.tables(one_point(), TT, {True: [one_edge(True, 40e-12, 45e-12, final_x=1.016)],
-                                    False: [one_edge(False, 90e-12, 85e-12)]})
+        read_case(None, text.replace("final_x = 1.199515e+00", "final_x = 1.016000e+00"))
 
 
 # bias operating point

@@ -4,7 +4,6 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from vireo import accuracy
 from vireo import characterise as ch
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -113,9 +112,7 @@ def deck(corner):
 def read(text, corner):
     """Charge over its own swing of A and A_N on each edge of A, keyed by the pin and its own edge."""
     records = ch.parse_output(text, CELL.name, corner, FAMILY)
-    nodes = [RECEIVER[pin].lower() for pin in PINS]
-    settled = {state: ch.require(records, "levels", [state], ch.level_names(nodes, state), CELL.name, corner,
-                                 FAMILY)[state] for state in ("start", "final")}
+    settled = ch.read_levels(records, [RECEIVER[pin].lower() for pin in PINS], CELL.name, corner, FAMILY)
     edges = ch.require(records, "edge", [edge_label(True), edge_label(False)],
                        [f"{kind}_{pin.lower()}" for pin in PINS for kind in ("charge", "early", "end")],
                        CELL.name, corner, FAMILY)
@@ -158,7 +155,7 @@ def simulate(corner, folder):
 def liberty_capacitance(path, corner):
     """Rise, fall and plain capacitance of A and A_N in fF."""
     if not Path(path).is_file():
-        raise InputChargeError(f"{where(corner)}: no Liberty at {accuracy.shown(path)}")
+        raise InputChargeError(f"{where(corner)}: no Liberty at {ch.shown(path)}")
     library = parse_liberty(Path(path).read_text())
     cells = [cell for cell in library.get_groups("cell") if cell.args[0] == CELL.name]
     if len(cells) != 1:

@@ -20,11 +20,6 @@ class AccuracyError(Exception):
     pass
 
 
-def shown(path):
-    path = Path(path).resolve()
-    return path.relative_to(ch.ROOT) if path.is_relative_to(ch.ROOT) else path
-
-
 def text(value):
     return str(value).strip('"')
 
@@ -52,15 +47,15 @@ def read_tables(path):
     """Every delay, slew and energy entry of a Liberty file, by cell, pin, related pin, kind, slew and load."""
     path = Path(path)
     if not path.is_file():
-        raise AccuracyError(f"no Liberty at {shown(path)}")
+        raise AccuracyError(f"no Liberty at {ch.shown(path)}")
     try:
         library = parse_liberty(path.read_text())
     except Exception as error:
-        raise AccuracyError(f"{shown(path)}: cannot read the Liberty ({str(error).splitlines()[0]})")
+        raise AccuracyError(f"{ch.shown(path)}: cannot read the Liberty ({str(error).splitlines()[0]})")
     entries = {}
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
-            where = f"{shown(path)}: {cell.args[0]}/{pin.args[0]}"
+            where = f"{ch.shown(path)}: {cell.args[0]}/{pin.args[0]}"
             groups = [(group, TIMING) for group in pin.get_groups("timing")]
             groups += [(group, ENERGY) for group in pin.get_groups("internal_power")]
             for group, kinds in groups:
@@ -69,7 +64,7 @@ def read_tables(path):
                     for slew, load, value in table_entries(group, kind, f"{where} from {related}"):
                         entries[cell.args[0], pin.args[0], related, kind, slew, load] = value
     if not entries:
-        raise AccuracyError(f"{shown(path)}: no timing table")
+        raise AccuracyError(f"{ch.shown(path)}: no timing table")
     return entries
 
 

@@ -90,11 +90,6 @@ def where(corner):
     return f"chain of three {CELL} at {corner}"
 
 
-def shown(path):
-    path = Path(path)
-    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-
-
 # OpenSTA side
 
 def verilog():
@@ -173,7 +168,7 @@ def read_report(text, corner, start, edge):
 def run_sta(corner, liberty, folder, seconds=STA_SECONDS):
     liberty = Path(liberty)
     if not liberty.is_file():
-        raise ChainError(f"{where(corner)}: no Liberty at {shown(liberty)}")
+        raise ChainError(f"{where(corner)}: no Liberty at {ch.shown(liberty)}")
     if shutil.which("sta") is None:
         raise ChainError(f"{where(corner)}: OpenSTA (sta) is not on PATH")
     if folder.exists():
@@ -227,10 +222,8 @@ def deck(corner, rising):
     label = edge_label(rising)
     pin, complement = input_edges(corner.vdd, rising)
     stop = max(pin[-1][0], complement[-1][0]) + SETTLE
-    levels = ch.Levels(corner.vdd)
-    sources = (f"v{RAILS[0][0].lower()}", f"v{RAILS[0][1].lower()}")
-    before = (levels.low, levels.vdd) if rising else (levels.vdd, levels.low)
-    states = {"start": dict(zip(sources, before)), "final": dict(zip(sources, reversed(before)))}
+    states = ch.input_states(cell, ch.Levels(corner.vdd), rising)
+    sources = (f"v{cell.pin.lower()}", f"v{cell.complement.lower()}")
     lines = [f"* {where(corner.name)}, {label}: written by vireo.chain"] + ch.header(cell, corner, label)[1:] + [
         f"V{RAILS[0][0]} {RAILS[0][0]} 0 PWL({ch.pwl(pin)})",
         f"V{RAILS[0][1]} {RAILS[0][1]} 0 PWL({ch.pwl(complement)})",
@@ -277,9 +270,7 @@ def read_simulation(text, corner, rising, names):
     label = edge_label(rising)
     family = f"chain {label}"
     records = ch.parse_output(text, CELL, corner, family)
-    nodes = [net.lower() for net in nets()]
-    settled = {state: ch.require(records, "levels", [state], ch.level_names(nodes, state), CELL, corner,
-                                 family)[state] for state in ("start", "final")}
+    settled = ch.read_levels(records, [net.lower() for net in nets()], CELL, corner, family)
     values = ch.require(records, "edge", [label], names, CELL, corner, family)[label]
 
     # A net that hardly moves has no meaningful delay point, so its crossing would be noise.
@@ -316,7 +307,7 @@ def run_spice(corner, netlist, folder, workers=None):
     cell = ch.CELLS[CELL]
     netlist = Path(netlist)
     if not netlist.is_file():
-        raise ChainError(f"{where(corner.name)}: no netlist at {shown(netlist)}")
+        raise ChainError(f"{where(corner.name)}: no netlist at {ch.shown(netlist)}")
     ch.check_ports(cell, netlist, corner.name)
     runs, names = [], {}
     for rising in (True, False):

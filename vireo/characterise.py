@@ -165,6 +165,12 @@ def where(cell, corner):
     return f"{cell} at {corner}"
 
 
+def shown(path):
+    """A path as messages give it, from the project's root where it lies inside."""
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def point_label(slew_ps, load_ff):
     return f"{slew_ps * 1e-12:g} {load_ff * 1e-15:g}"
 
@@ -660,12 +666,16 @@ def bias_point(text, corner):
     return nodeset
 
 
+def read_levels(records, nodes, cell, corner, family):
+    """The records that settled_levels prints, as start and final values."""
+    return {state: require(records, "levels", [state], level_names(nodes, state), cell, corner, family)[state]
+            for state in ("start", "final")}
+
+
 def read_edge(text, cell, corner, family, names, labels, rising):
     """The levels are checked ahead of the points, since a stuck output also fails its measurements."""
     records = parse_output(text, cell.name, corner.name, family)
-    nodes = output_nodes(cell)
-    settled = {state: require(records, "levels", [state], level_names(nodes, state), cell.name, corner.name,
-                              family)[state] for state in ("start", "final")}
+    settled = read_levels(records, output_nodes(cell), cell.name, corner.name, family)
     for output in cell.outputs:
         check_levels(Edge(settled["start"], settled["final"], {}), output, output.inverting != rising,
                      Levels(corner.vdd), cell.name, corner.name)
@@ -730,8 +740,9 @@ def largest(values):
 def tables(cell, corner, by_edge, window=SHORT):
     """Timing tables of each output and energy tables of the first, indexed [slew][load].
 
-    by_edge maps True (the pin rises) and False to one Edge for each side state. Both outputs
-    switch on every edge, so the edge's energy is booked once, on the first output.
+    by_edge maps True (the pin rises) and False to one Edge for each side state, whose levels
+    read_edge has checked. Both outputs switch on every edge, so the edge's energy is booked
+    once, on the first output.
     """
     levels = Levels(corner.vdd)
     nodes = output_nodes(cell)
@@ -743,7 +754,6 @@ def tables(cell, corner, by_edge, window=SHORT):
             out_rising = output.inverting != rising
             delays, slews, energies = [], [], []
             for edge in side_states:
-                check_levels(edge, output, out_rising, levels, cell.name, corner.name)
                 delay, slew, energy = [], [], []
                 for s in cell.slews_ps:
                     delay.append([])
