@@ -5,8 +5,11 @@
 .subckt vireo_bias_standin VBN VBP VDDB VSS iref=20u
 
 * reference current and tail mirror
-* A copy of the on-side input device sits above the diode, so that the diode's
-* drain sits where the tails' drains sit and each tail carries IREF.
+* A copy of the on-side input device sits above the diode, as the input pair sits
+* above each cell's tail. It holds the diode's drain near the tails' drains at ss
+* only. At tt and ff it is in triode, so the diode's drain sits below VBN and well
+* below the tails' drains, and the tails carry more than IREF, most at ff
+* (doc/replica_bias.rst).
 IREF VDDB VBN {iref}
 XDS VBN VDDB DD VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XD DD VBN VSS VSS sg13_lv_nmos w=0.75u l=0.5u ng=1 m=2

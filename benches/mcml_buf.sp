@@ -52,10 +52,18 @@ CWF3N F3_N 0 {cwire}
 CWG3 G3 0 {cwire}
 CWG3N G3_N 0 {cwire}
 
+* probe of the second buffer's tail
+* Signoff renumbers the extracted cell's devices, so the tail's own operating point
+* cannot be read. XTP copies the tail, and ETP holds its drain at the tail's drain
+* without loading the cell, so its vdss is the tail's saturation voltage.
+XTP TPD VBN 0 0 sg13_lv_nmos w=0.75u l=0.5u ng=1 m=2
+ETP TPD 0 X2.TAIL 0 1
+
 .control
 set noaskquit
 
 * levels with A high, then low, at 0.25 GHz
+save all @n.xtp.nsg13_lv_nmos[vdss]
 tran 1p 4n 0 2p
 meas tran x1_high find v(x1) at=0.95n
 meas tran x1_low find v(x1) at=2.95n
@@ -70,6 +78,7 @@ meas tran x3n_low find v(x3_n) at=0.95n
 meas tran tail find i(vtail) at=0.95n
 meas tran vbp find v(vbp) at=0.95n
 meas tran tail_drain find v(x2.tail) at=0.95n
+meas tran tail_vdsat find @n.xtp.nsg13_lv_nmos[vdss] at=0.95n
 
 * swing of both rails of the second and third buffers
 let swing_v = x2_high - x2_low
@@ -92,6 +101,10 @@ print vbp_v
 let tail_drain_v = tail_drain
 print tail_drain_v
 
+* tail headroom of the second buffer
+let tail_margin_mv = (tail_drain - tail_vdsat) * 1e3
+print tail_margin_mv
+
 * A to X at mid-swing, both edges
 * The second buffer's input still carries the shape of the ideal source, so its
 * delay is printed as delay_x2_ps and only the third buffer's is judged.
@@ -100,10 +113,13 @@ let mid2 = (x2_high + x2_low) / 2
 let mid3 = (x3_high + x3_low) / 2
 * A stage whose rails moved less than half the least guaranteed swing has no
 * mid-swing crossing to time, so its delays stay unprinted and mcml_delay fails
-* as unmeasured rather than passing on a crossing at the last time point.
+* as unmeasured rather than passing on a crossing at the last time point. The gate
+* reads the lesser movement of X and X_N, because a stage whose complement barely
+* moves gives the next stage no proper differential edge.
 * A failed measure leaves the previous figure in place, and print would show it
 * again under the failed edge, so each is cleared after printing.
-if x2_high - x2_low >= 0.15
+let moved2 = min(x2_high - x2_low, x2n_high - x2n_low)
+if moved2 >= 0.15
   meas tran fall2 trig v(x1) val=$&mid1 fall=1 targ v(x2) val=$&mid2 fall=1
   meas tran rise2 trig v(x1) val=$&mid1 rise=1 targ v(x2) val=$&mid2 rise=1
   let delay_x2_ps = fall2 * 1e12
@@ -113,7 +129,8 @@ if x2_high - x2_low >= 0.15
   print delay_x2_ps
   unlet delay_x2_ps
 end
-if x3_high - x3_low >= 0.15
+let moved3 = min(x3_high - x3_low, x3n_high - x3n_low)
+if moved3 >= 0.15
   meas tran fall3 trig v(x2) val=$&mid2 fall=1 targ v(x3) val=$&mid3 fall=1
   meas tran rise3 trig v(x2) val=$&mid2 rise=1 targ v(x3) val=$&mid3 rise=1
   let delay_ps = fall3 * 1e12

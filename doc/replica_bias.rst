@@ -3,8 +3,6 @@ Replica bias and the buffer's sizes
 
 Every MCML cell takes its tail bias VBN and its load bias VBP from the replica bias. Until vireo_mcml_rbias exists, benches/bias_standin.spice stands in for it in the benches and the characterisation, with an ideal amplifier and ideal resistors around kit devices. This page sets down the replica that the stand-in now uses, the buffer sizes chosen on it, and the VBP range that the bias cell must cover. vireo_mcml_rbias takes the same replica and mirror.
 
-Unless a section names another run, figures come from ``signoff sim signoff/vireo.toml mcml_buf`` on the extracted buffer at commit 97e6fe5, and the whole ``signoff run`` of that commit gave the same mcml rows.
-
 Design
 ------
 
@@ -17,7 +15,7 @@ Design
      - Role
    * - Tail mirror
      - IREF into XD (sg13_lv_nmos 2 x 0.75/0.5), under XDS (0.5/0.13, gate at VDD)
-     - Gives VBN. XDS is a copy of the on-side input device, so XD's drain sits where the tails' drains sit and each tail carries IREF.
+     - Gives VBN. XDS is a copy of the on-side input device, as the input pair sits above each cell's tail. It holds XD's drain near the tails' drains at ss only (see Tail current and headroom).
    * - Reference
      - three equal resistors from VDD to VSS
      - Gives the low level LOW at two thirds of VDD. Only the ratio matters, so the resistors' spread and IREF's tolerance do not reach the swing.
@@ -30,10 +28,44 @@ Design
 
 The cells' high level is VDD less what the off-side current drops across the other load, and their low level sits a few millivolts above REP, because their inputs swing a little less than the replica's. Both errors come from the pair's overdrive, so the swing falls a little short of VDD/3 where the pair switches least completely, at 125 C.
 
+Runs
+----
+
+Every simulated figure on this page comes from one of the runs below, and one with no run named beside it comes from run A. The signoff commands ran from the project's root, held to two cores with ``taskset -c 2,3``. The plain ngspice runs used a copy of the folder that signoff wrote for the point, with the kit's ``.spiceinit`` beside ``run.sp``, ``PDK=ihp-sg13g2`` and one thread, and the lines given under the section that uses them in place of the deck's control section or its rate search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - Run
+     - Command
+     - Tree
+   * - A
+     - ``signoff sim signoff/vireo.toml mcml_buf --corner tt``, and the same with ``--corner ss`` and ``--corner ff``, on the extracted buffer that ``make`` built from the same tree
+     - 1fb2f69, with the work tree carrying the change to benches/mcml_buf.sp that this page's commit brings (the tail probe that prints tail_margin_mv, and the delay gate on both rails), not yet committed at the run
+   * - B
+     - ``signoff sim signoff/vireo.toml mcml_buf --schematic --corner ss --at temp=125``, then ngspice on its deck for 20 uA with an operating point in place of the control section
+     - as A
+   * - C
+     - ngspice on each deck that run A wrote for 20 uA, and on run F's decks of the plain-diode rows at ss, with an operating point in place of the control section
+     - as A
+   * - D
+     - ``signoff sim signoff/vireo.toml mcml_buf`` at tt, ss and ff, on the extracted buffer built from that commit by the recipes of ``make gds extracted``, and at ss and 125 C with ``--schematic``
+     - d9ab58a
+   * - E
+     - ``signoff sim signoff/vireo.toml mcml_buf --schematic --corner ss --at temp=125``
+     - d9ab58a, with changes named under Swing against VDD/3
+   * - F
+     - ``signoff sim signoff/vireo.toml mcml_buf`` at tt, ss and ff, with ``--schematic`` or on the extracted buffer rebuilt by the recipes of ``make gds extracted``
+     - as A, with the sizes of each row under Sizing the buffer put in cells/vireo_mcml_buf_1.spice and benches/bias_standin.spice together
+   * - G
+     - ngspice on the deck that run A or F wrote at ss, 125 C and 20 uA, with one run at a 1 ns period in place of the rate search
+     - as A or F
+
 Swing against VDD/3
 -------------------
 
-The least swing of the second and third buffers, against VDD/3 at each point. The earlier figures are the run of d9ab58a, whose replica had no off-side device and whose tail drain sat elsewhere than the cells'. Its buffer had the earlier sizes too. On the schematic with those earlier sizes, the new replica alone, over a plain diode, moves the swing at ss and 125 C from 0.329 to 0.352 V.
+The least swing of the second and third buffers, against VDD/3 at each point. The earlier figures are run D, whose replica had no off-side device and whose tail drain sat elsewhere than the cells'. Its buffer had the earlier sizes too (pair 0.4/0.13, loads 0.3/0.13), and its bench drove the first buffer's inputs across 0.4 V rather than VDD/3.
 
 .. list-table::
    :header-rows: 1
@@ -63,12 +95,185 @@ The least swing of the second and third buffers, against VDD/3 at each point. Th
      - 0.439, 0.439, 0.437
      - -0.3, -0.3, -0.8 %
 
-Tail current
-------------
+With d9ab58a's sizes on the schematic, run D gives 0.329 V at ss and 125 C, as on its extracted layout. Run E puts the present replica in that commit's stand-in, over a plain diode and at the earlier sizes (benches/bias_standin.spice of 97e6fe5 without XDS, with XD as a diode, the on-side and off-side devices at 0.4/0.13 and the load at 0.3/0.13), and changes the bench's low input level from ``vdd - 0.4`` to ``vdd - vdd/3`` as now. The swing then reaches 0.352 V. The replica alone gives 0.355 V and the input level alone 0.327 V.
 
-In the schematic runs below with a plain diode, the tails carried 16.7 to 17.5 uA at ss, because their drains sat near 0.2 V while the diode's drain sits at its gate, about 0.57 V. With XDS above the diode the tails carry 20.1 to 20.2 uA at ss and 20.3 to 20.7 uA at tt. At ff the tails' drains sit above VBN, where XD's drain cannot follow, so the tails carry 21.3 to 21.7 uA.
+Tail current and headroom
+-------------------------
 
-At ss and -40 C the tail's drain sits at 0.255 V. An operating point of the tail device alone at 20 uA, made for this page and not kept as a bench, gives the model's saturation voltage there as 0.182 V, so the tail stays saturated with 72 mV to spare.
+The bench prints tail_margin_mv, the second buffer's tail VDS less its saturation voltage VDSAT. signoff renumbers the extracted cell's devices, so the bench reads VDSAT from a probe, a copy of the tail with its gate at VBN whose drain a controlled source holds at the tail's drain. The probe carries the tail's current and draws nothing from the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Tail drain (V)
+     - Tail VDSAT (V)
+     - tail_margin_mv
+     - Tail (uA)
+     - Against IREF
+   * - tt
+     - -40
+     - 0.406
+     - 0.178
+     - 228.5
+     - 20.34
+     - +1.7 %
+   * - tt
+     - 27
+     - 0.428
+     - 0.210
+     - 218.8
+     - 20.45
+     - +2.2 %
+   * - tt
+     - 125
+     - 0.454
+     - 0.266
+     - 188.1
+     - 20.66
+     - +3.3 %
+   * - ss
+     - -40
+     - 0.255
+     - 0.182
+     - 72.3
+     - 20.10
+     - +0.5 %
+   * - ss
+     - 27
+     - 0.274
+     - 0.214
+     - 59.5
+     - 20.13
+     - +0.6 %
+   * - ss
+     - 125
+     - 0.298
+     - 0.271
+     - 27.2
+     - 20.21
+     - +1.0 %
+   * - ff
+     - -40
+     - 0.561
+     - 0.176
+     - 385.2
+     - 21.34
+     - +6.7 %
+   * - ff
+     - 27
+     - 0.582
+     - 0.207
+     - 374.2
+     - 21.50
+     - +7.5 %
+   * - ff
+     - 125
+     - 0.604
+     - 0.264
+     - 340.5
+     - 21.71
+     - +8.5 %
+
+The headroom is least at ss and 125 C. With temperature the tail needs more overdrive for its current, and its VDSAT rises from 0.182 to 0.271 V at ss, while its drain rises only from 0.255 to 0.298 V. At ss and -40 C, which an earlier version of this page named as the tightest point, the tail keeps 72.3 mV.
+
+In the sizing runs with a plain diode (the first two rows under Sizing the buffer), the tails carried 16.7 to 17.5 uA at ss, because their drains sat at 0.19 to 0.24 V while the diode's drain sits at its gate, 0.53 to 0.56 V. XDS above the diode brings the tails to within 1 % of IREF at ss. Its drain is VBN rather than a cell's low level, so at tt and ff, where VBN sits at 0.42 to 0.51 V, it is in triode. The diode's drain then sits 110 to 145 mV (tt) or 54 to 57 mV (ff) below VBN and well below the tails' drains, so the tails carry 1.7 to 3.3 % more than IREF at tt and 6.7 to 8.5 % more at ff. mcml_tail allows this. The mirror's diode itself has least headroom at ss and 125 C as well, 11.3 mV above its VDSAT, with XDS 12 mV short of its own. The table below is run C, an operating point of run A's deck at each point with these lines in place of the control section.
+
+.. code-block:: text
+
+   op
+   print v(vbn) v(xbias.dd) v(x2.tail) i(vtail)
+   print @n.xbias.xds.nsg13_lv_nmos[vds] @n.xbias.xds.nsg13_lv_nmos[vdss]
+   print @n.xbias.xd.nsg13_lv_nmos[vds] @n.xbias.xd.nsg13_lv_nmos[vdss]
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - VBN (V)
+     - Diode's drain (V)
+     - Across XDS (mV)
+     - XDS VDS less VDSAT (mV)
+     - Diode VDS less VDSAT (mV)
+   * - tt
+     - -40
+     - 0.514
+     - 0.369
+     - 145
+     - -119
+     - 191.0
+   * - tt
+     - 27
+     - 0.499
+     - 0.375
+     - 124
+     - -161
+     - 165.3
+   * - tt
+     - 125
+     - 0.480
+     - 0.370
+     - 110
+     - -223
+     - 104.1
+   * - ss
+     - -40
+     - 0.579
+     - 0.246
+     - 333
+     - 101
+     - 63.7
+   * - ss
+     - 27
+     - 0.565
+     - 0.263
+     - 303
+     - 58
+     - 48.7
+   * - ss
+     - 125
+     - 0.548
+     - 0.282
+     - 266
+     - -12
+     - 11.3
+   * - ff
+     - -40
+     - 0.455
+     - 0.399
+     - 57
+     - -306
+     - 223.2
+   * - ff
+     - 27
+     - 0.441
+     - 0.387
+     - 54
+     - -339
+     - 179.2
+   * - ff
+     - 125
+     - 0.421
+     - 0.365
+     - 57
+     - -393
+     - 101.2
+
+For the plain diode's VBN, run C's operating point on run F's decks printed ``v(vbn) v(x2.tail)`` alone.
+
+Hand check at ss and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run B's operating point, with the lines below, gives the tail XT of the second buffer its gate at VBN = 0.548 V, its drain at 0.298 V and a threshold of 0.274 V. For a device 0.5 um long we take VDSAT as VGS - VT, 0.274 V, which leaves 24 mV. The model's own VDSAT for XT is 0.271 V, 27.2 mV under its drain, and the probe's is the same 0.271 V, so the bench's 27.2 mV is the tail's own margin and far from a halved or doubled one (14 or 54 mV). A slope factor above one would lower the hand figure, and at this bias the model's VDSAT lies 3 mV under VGS - VT. The extracted buffer of run A gives the same drain and VDSAT to 0.1 mV.
+
+.. code-block:: text
+
+   op
+   print v(vbn) v(x2.tail)
+   print @n.x2.xt.nsg13_lv_nmos[vgs] @n.x2.xt.nsg13_lv_nmos[vth] @n.x2.xt.nsg13_lv_nmos[vdss] @n.x2.xt.nsg13_lv_nmos[vsat]
+   print @n.xtp.nsg13_lv_nmos[vdss]
 
 VBP range
 ---------
@@ -100,7 +305,19 @@ Sizing the buffer
 
 The rows that bind are mcml_rate at ss and 125 C and mcml_delay on the falling edge. The fall is slow because the PMOS load nears saturation at the low level. A longer load needs a lower VBP for the same current, which moves it deeper into the triode region and speeds the fall, so every gain in rate costs VBP headroom. A wider pair switches more completely at the low swing of ss and 125 C and keeps the tail's drain higher, at the cost of input capacitance.
 
-We ran benches/mcml_buf.sp at the nine points on copies of 97e6fe5 with the sizes below changed in the cell and the stand-in together, on the schematic with ``--schematic`` and on the extracted layout. The tail was 2 x 0.75/0.5 throughout. The rate is the bench's figure, the lower end of its last bracket, and "kept" is the third buffer's swing in a separate run at 1 GHz.
+Run F puts each row's sizes in the cell and the stand-in together and runs the bench at the nine points, on the schematic or on the extracted layout of the changed cell. The tail was 2 x 0.75/0.5 throughout, and the mirror is either the stacked one of the present stand-in or a plain diode (XDS removed, XD's drain at VBN). The rate is the bench's figure, the lower end of its last bracket. "Kept" is the third buffer's least swing at 1 GHz from run G, whose lines take the place of the rate search.
+
+.. code-block:: text
+
+   alterparam period = 1n
+   reset
+   tran 20p 5n 0 20p
+   meas tran x3_top max v(x3) from=3n to=5n
+   meas tran x3_bottom min v(x3) from=3n to=5n
+   meas tran x3n_top max v(x3_n) from=3n to=5n
+   meas tran x3n_bottom min v(x3_n) from=3n to=5n
+   let kept_mv = min(x3_top - x3_bottom, x3n_top - x3n_bottom) * 1e3
+   print kept_mv
 
 .. list-table::
    :header-rows: 1
@@ -115,56 +332,68 @@ We ran benches/mcml_buf.sp at the nine points on copies of 97e6fe5 with the size
      - Worst delay (ps)
      - Least VBP (V)
      - Tail drain, ss -40 C (V)
+     - Tail margin, ss -40 C (mV)
+     - Tail margin, ss 125 C (mV)
    * - diode
      - 0.25/0.13
      - 0.3/0.15
      - schematic
      - 0.340
      - 0.99
-     -
-     - 77.9
+     - 301
+     - 77.6
      - 0.106
      - 0.194
+     - 21
+     - -39
    * - diode
      - 0.3/0.13
      - 0.3/0.18
      - schematic
      - 0.345
      - 1.08
-     -
-     - 78.8
+     - 310
+     - 78.5
      - 0.059
      - 0.211
+     - 38
+     - -19
    * - stacked
      - 0.3/0.13
      - 0.3/0.15
      - schematic
      - 0.336
      - 1.14
-     -
-     - 78.3
+     - 314
+     - 78.1
      - 0.055
      - 0.189
+     - 4
+     - -60
    * - stacked
      - 0.4/0.13
      - 0.3/0.15
      - schematic
      - 0.349
      - 1.17
-     -
-     - 83.0
+     - 319
+     - 82.8
      - 0.054
      - 0.226
+     - 42
+     - -9
    * - stacked
      - 0.5/0.13
      - 0.3/0.15
      - schematic
      - 0.354
      - 1.14
-     -
-     - 87.3
+     - 318
+     - 87.0
      - 0.052
      - 0.255
+     - 72
+     - 27
    * - stacked
      - 0.35/0.13
      - 0.3/0.15
@@ -172,29 +401,35 @@ We ran benches/mcml_buf.sp at the nine points on copies of 97e6fe5 with the size
      - 0.344
      - 0.99
      - 300
-     - 92.3
+     - 92.1
      - 0.055
      - 0.208
+     - 24
+     - -33
    * - stacked
      - 0.4/0.13
      - 0.3/0.15
      - extracted
      - 0.349
-     - 0.99
+     - 1.02
      - 303
-     - 93.1
+     - 92.8
      - 0.054
      - 0.226
+     - 42
+     - -9
    * - stacked
      - 0.4/0.13
      - 0.3/0.16
      - extracted
      - 0.349
      - 1.02
-     - 305
-     - 92.7
+     - 306
+     - 92.3
      - 0.033
      - 0.226
+     - 42
+     - -10
    * - stacked
      - 0.5/0.13
      - 0.3/0.14
@@ -202,19 +437,23 @@ We ran benches/mcml_buf.sp at the nine points on copies of 97e6fe5 with the size
      - 0.354
      - 0.99
      - 303
-     - 95.2
+     - 94.8
      - 0.068
      - 0.255
+     - 72
+     - 27
    * - stacked
      - 0.5/0.13
      - 0.3/0.15
      - extracted
      - 0.354
      - 1.02
-     - 305
-     - 94.7
+     - 306
+     - 94.4
      - 0.052
      - 0.255
+     - 72
+     - 27
    * - stacked
      - 0.6/0.13
      - 0.3/0.15
@@ -222,13 +461,15 @@ We ran benches/mcml_buf.sp at the nine points on copies of 97e6fe5 with the size
      - 0.357
      - 1.02
      - 306
-     - 97.4
+     - 96.9
      - 0.051
      - 0.277
+     - 96
+     - 55
 
-We drew the pair at 0.5/0.13 and the loads at 0.3/0.15, with the tail unchanged. A pair of 0.25 um, the starting point that the review's deck suggested, is narrower than the 0.30 um of active that one contact needs, and at 0.3 um the pair leaves the tail 4 mV above its saturation voltage at ss and -40 C. Extraction costs 10 to 15 % of rate, against about 5 % in the review's deck, so the extracted rate sits close to 1 GHz for every size we tried. Among the sizes that keep the least VBP near 0.05 V, 0.5/0.13 with 0.3/0.15 keeps as much swing at 1 GHz as any, with an accurate swing and 72 mV of tail headroom, and its worst delay of 94.7 ps is inside the 100 ps row. A wider pair adds only delay. It fits the 5-site footprint.
+We drew the pair at 0.5/0.13 and the loads at 0.3/0.15, with the tail unchanged. A pair of 0.25 um, the starting point that finding M2 of the design review suggested, is narrower than the 0.30 um of active that one contact needs. The tail's headroom at ss and 125 C sets the least pair. Every pair narrower than 0.5 um leaves the tail in triode there, 9 to 10 mV under its VDSAT at 0.4 um and 60 mV under at 0.3 um, where it keeps 4 mV at ss and -40 C. Extraction costs 11 to 13 % of rate at ss and 125 C, so the extracted rate sits close to 1 GHz for every size we tried. Among the extracted sizes that keep the least VBP near 0.05 V, 0.5/0.13 with 0.3/0.15 keeps as much swing at 1 GHz as any, with an accurate swing and 27 mV of tail headroom, and its worst delay of 94.4 ps is inside the 100 ps row. A wider pair buys headroom with delay, 55 mV for 2.5 ps more at 0.6 um. The drawn pair fits the 5-site footprint.
 
 Tail band
 ---------
 
-One load width cannot serve the whole 10 to 40 uA band with these sizes. At 10 uA every swing and tail row holds (swing 0.347 to 0.440 V, tail 10.1 to 11.6 uA), and the delay rises to 123 to 152 ps, which no row holds at that end. At 40 uA VBP reaches 0 V at tt from 27 C and at ss at every temperature. The loads then cannot carry the tail, the swing grows to 0.41 to 0.47 V at tt and 0.80 to 0.87 V at ss, the tail at ss falls to 29 to 31 uA as its drain drops to 0.10 to 0.12 V, and the third buffer's fall at ss takes 107 to 112 ps. At ff and 40 uA the tail carries 41.1 to 41.6 uA, just over the band, for the reason given under Tail current. These stay in signoff/pending under mcml_swing_iref, mcml_tail_iref and mcml_delay_iref.
+One load width cannot serve the whole 10 to 40 uA band with these sizes. At 10 uA every swing and tail row holds (swing 0.347 to 0.440 V, tail 10.1 to 11.6 uA, tail headroom at least 156 mV), and the delay rises to 123 to 151 ps, which no row holds at that end. At 40 uA VBP reaches 0 V at tt from 27 C and at ss at every temperature. The loads then cannot carry the tail, the swing grows to 0.41 to 0.47 V at tt and 0.80 to 0.87 V at ss, the tail at ss falls to 29 to 31 uA as its drain drops to 0.10 to 0.12 V, 140 to 257 mV under its VDSAT, and the third buffer's fall at ss takes 107 to 112 ps. At tt and 125 C the tail sits 2 mV under its VDSAT. At ff and 40 uA the tail carries 41.1 to 41.6 uA, just over the band, for the reason given under Tail current and headroom. These stay in signoff/pending under mcml_swing_iref, mcml_tail_iref and mcml_delay_iref.

@@ -90,6 +90,17 @@ def test_missing_models_fail(tmp_path):
 # stand-in's mirror and replica with it.
 ROLES = {"XD": "tail", "XRT": "tail", "XDS": "pair", "XRON": "pair", "XROFF": "pair", "XRL": "load"}
 
+# The stand-in's other elements: the reference current, the divider and the ideal amplifier. Any
+# element beyond these and ROLES, such as a device in parallel with one of the replica's, would
+# change what the replica sees without changing a size that the check reads.
+OTHERS = {"IREF", "RTOP", "RMID", "RBOT", "BAMP", "RPOLE", "CPOLE"}
+
+
+def elements(text):
+    """The name of every element line, in order; comments, dot lines and continuations are not."""
+    return [line.split()[0] for line in text.splitlines()
+            if line.strip() and line.lstrip()[0] not in "*.+"]
+
 
 def replica_misfits(text, sizes):
     wanted = {"tail": (sizes.tail_finger.w, sizes.tail_finger.l, 2), "pair": (sizes.pair.w, sizes.pair.l, 1),
@@ -97,8 +108,16 @@ def replica_misfits(text, sizes):
     found = {}
     for name, w, l, m in re.findall(r"^(X\w+) .* sg13_lv_[np]mos w=(\S+)u l=(\S+)u ng=1 m=(\d+)$", text, re.M):
         found[name] = (float(w), float(l), int(m))
-    return [f"{name}: {found.get(name)} where the buffer's {role} is {wanted[role]}"
-            for name, role in ROLES.items() if found.get(name) != wanted[role]]
+    misfits = [f"{name}: {found.get(name)} where the buffer's {role} is {wanted[role]}"
+               for name, role in ROLES.items() if found.get(name) != wanted[role]]
+    names = elements(text)
+    misfits += [f"{name}: an element the stand-in does not expect" for name in names
+                if name.upper() not in ROLES and name.upper() not in OTHERS]
+    # SPICE names are the same in either case
+    upper = [name.upper() for name in names]
+    misfits += [f"{name}: {upper.count(name)} elements of this name" for name in sorted(set(upper))
+                if upper.count(name) > 1]
+    return misfits
 
 
 def test_replica_has_the_buffers_sizes():
@@ -108,9 +127,42 @@ def test_replica_has_the_buffers_sizes():
 @pytest.mark.parametrize("old, new", [
     ("XRON REP VDDB RT VSS sg13_lv_nmos w=0.5u", "XRON REP VDDB RT VSS sg13_lv_nmos w=0.4u"),
     ("XRL REP VBP VDDB VDDB sg13_lv_pmos w=0.3u l=0.15u", "XRL REP VBP VDDB VDDB sg13_lv_pmos w=0.3u l=0.13u"),
-    ("XD DD VBN VSS VSS", "XDIODE DD VBN VSS VSS"),
 ])
 def test_replica_off_the_buffers_sizes_is_found(old, new):
     text = STANDIN.read_text()
     assert old in text
     assert len(replica_misfits(text.replace(old, new), mcml_buf.read_sizes(BUFFER))) == 1
+
+
+def test_renamed_device_is_found_missing_and_unexpected():
+    text = STANDIN.read_text()
+    assert "\nXD DD VBN VSS VSS" in text
+    misfits = replica_misfits(text.replace("\nXD DD VBN VSS VSS", "\nXDIODE DD VBN VSS VSS"),
+                              mcml_buf.read_sizes(BUFFER))
+    assert len(misfits) == 2
+    assert misfits[0].startswith("XD: None where the buffer's tail is")
+    assert misfits[1] == "XDIODE: an element the stand-in does not expect"
+
+
+ON_SIDE = "XRON REP VDDB RT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\n"
+
+
+@pytest.mark.parametrize("extra, misfit", [
+    # a second on-side device of the buffer's own size, which the sizes alone would pass
+    ("XRON2 REP VDDB RT VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1", "XRON2: an element the stand-in does not expect"),
+    # the same written in another form
+    ("xron2 REP VDDB RT VSS sg13_lv_nmos w=0.5e-6 l=0.13e-6", "xron2: an element the stand-in does not expect"),
+    # a resistor across it
+    ("RLEAK REP RT 1meg", "RLEAK: an element the stand-in does not expect"),
+    # a second device under the same name
+    (ON_SIDE.strip().lower(), "XRON: 2 elements of this name"),
+])
+def test_device_in_parallel_with_the_on_side_device_is_found(extra, misfit):
+    text = STANDIN.read_text()
+    assert text.count(ON_SIDE) == 1
+    misfits = replica_misfits(text.replace(ON_SIDE, ON_SIDE + extra + "\n"), mcml_buf.read_sizes(BUFFER))
+    assert misfits == [misfit]
+
+
+def test_stand_in_holds_only_the_expected_elements():
+    assert sorted(elements(STANDIN.read_text())) == sorted({*ROLES, *OTHERS})

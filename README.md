@@ -44,6 +44,7 @@ Both set up the Python environment in .venv from requirements.txt on first use. 
 | `signoff` | DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, specification rows, rebuilt views and faults |
 | git | signoff, which reads the list of tracked files |
 | ngspice 45 with the kit's OSDI models | characterisation, benches and the tests that simulate |
+| OpenVAF (`openvaf`) | the square-law probe device that the mcml_buf bench's tests compile for their ideal cells |
 | OpenSTA (`sta`) | the path test that times a chain of buffers against ngspice |
 | Icarus Verilog (`iverilog`, `vvp`) | tests of the Verilog views |
 | OpenROAD | place and route of vireo_demo (`make block`) and the block's tests |
