@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -92,6 +93,24 @@ def test_unreadable_report_fails(text):
         chain.read_report(text, "tt", "A", "rise")
 
 
+# Edited from chain_sta_reduced_rise.json of commit 3d1835d, the A rise report on the reduced
+# library. The check on the path's pins refuses the first two as well, under its own message, so the
+# test pins the message of the start and end check. The third names A_N as its startpoint over a path
+# from A, which only the start and end check refuses.
+@pytest.mark.parametrize("name, found", [("chain_sta_wrong_start.json", "from A_N to X"),
+                                         ("chain_sta_wrong_end.json", "from A to X_N"),
+                                         ("chain_sta_startpoint_only.json", "from A_N to X")])
+def test_report_between_other_ports_fails(name, found):
+    with pytest.raises(chain.ChainError, match=f"at tt: OpenSTA reports a path {found} for A rise$"):
+        chain.read_report(case(name), "tt", "A", "rise")
+
+
+@pytest.mark.parametrize("name", ["chain_sta_stage_twice.json", "chain_sta_stage_missing.json"])
+def test_report_through_a_stage_other_than_once_fails(name):
+    with pytest.raises(chain.ChainError, match="at tt: OpenSTA's path for A rise does not run through b2$"):
+        chain.read_report(case(name), "tt", "A", "rise")
+
+
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(chain.ChainError, match="at tt: no Liberty at .*absent.lib"):
         chain.run_sta("tt", tmp_path / "absent.lib", tmp_path / "sta")
@@ -155,6 +174,62 @@ def test_each_net_crosses_at_its_own_settled_level(rising):
         assert f"cross_{node}" in names and f"slew_{node}" in names
 
 
+# Node voltages of the two input states, each net at levels of its own and unlike the input's, so a
+# threshold or edge taken from another net shows.
+A_HIGH = {"a": 1.2, "a_n": 0.8, "n1": 1.15, "n1_n": 0.88, "n2": 1.17, "n2_n": 0.84, "x": 1.19, "x_n": 0.86}
+A_LOW = {"a": 0.8, "a_n": 1.2, "n1": 0.83, "n1_n": 1.16, "n2": 0.86, "n2_n": 1.18, "x": 0.82, "x_n": 1.14}
+
+
+def measures(deck):
+    """Each measure of the deck as (node, level, edge) points, read as ngspice reads the control lines."""
+    held, vectors, variables, found = {}, {}, {}, {}
+    voltages = None
+
+    def value(expression):
+        number = re.sub(r"\$(\w+)", lambda match: repr(variables[match.group(1)]), expression)
+        assert re.fullmatch(r"[-+*/(). 0-9e]+", number), expression
+        return eval(number)
+
+    for line in deck.split(".control\n")[1].splitlines():
+        if match := re.fullmatch(r"alter @(\w+)\[pwl\] = \[ 0 (\S+) 1 (\S+) \]", line):
+            held[match.group(1)] = float(match.group(2))
+        elif line == "op":
+            voltages = {(1.2, 0.8): A_HIGH, (0.8, 1.2): A_LOW}[held["va"], held["va_n"]]
+        elif match := re.fullmatch(r"let (\w+) = v\((\w+)\)", line):
+            vectors[match.group(1)] = voltages[match.group(2)]
+        elif match := re.fullmatch(r"let (current_\w+) = i\(vdd\)", line):
+            vectors[match.group(1)] = math.nan
+        elif match := re.fullmatch(r"let (\w+) = (.+)", line):
+            vectors[match.group(1)] = value(match.group(2))
+        elif match := re.fullmatch(r"set (\w+) = \$&(\w+)", line):
+            variables[match.group(1)] = vectors[match.group(2)]
+        elif match := re.fullmatch(r"meas tran (\w+) when v\((\w+)\)=(\S+) (rise|fall)=1", line):
+            found[match.group(1)] = [(match.group(2), value(match.group(3)), match.group(4))]
+        elif match := re.fullmatch(r"meas tran (\w+) trig v\((\w+)\) val=(\S+) (rise|fall)=1 "
+                                   r"targ v\((\w+)\) val=(\S+) (rise|fall)=1", line):
+            found[match.group(1)] = [(match.group(2), value(match.group(3)), match.group(4)),
+                                     (match.group(5), value(match.group(6)), match.group(7))]
+        else:
+            assert not re.match(r"(let|meas) ", line) and not re.match(r"set \w+ = ", line), line
+    return found
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_each_net_measured_on_its_own_levels_and_edge(rising):
+    deck, names = chain.deck(ch.CORNERS["tt"], rising)
+    found = measures(deck)
+    start, final = (A_LOW, A_HIGH) if rising else (A_HIGH, A_LOW)
+    assert sorted(found) == sorted(names)
+    for net in chain.nets():
+        node = net.lower()
+        low, high = sorted([start[node], final[node]])
+        edge = "rise" if final[node] > start[node] else "fall"
+        first, second = (SLEW_LOWER, SLEW_UPPER) if edge == "rise" else (SLEW_UPPER, SLEW_LOWER)
+        at = [low + share * (high - low) for share in (DELAY_SHARE, first, second)]
+        assert found[f"cross_{node}"] == [(node, pytest.approx(at[0]), edge)], net
+        assert found[f"slew_{node}"] == [(node, pytest.approx(at[1]), edge), (node, pytest.approx(at[2]), edge)], net
+
+
 def test_simulation_along_each_rail():
     rise = simulation("chain_ngspice_rise.txt")
     path = chain.along(rise, "A", ["b1/X", "b2/X", "b3/X"])
@@ -177,6 +252,25 @@ def test_stuck_chain_fails():
         simulation("chain_ngspice_stuck.txt")
 
 
+# Edited from chain_ngspice_rise.txt, as each file's first line says.
+@pytest.mark.parametrize("name, moves", [
+    ("chain_ngspice_swing_0v29.txt", "n1 moves \\+0.290 V"),
+    ("chain_ngspice_swing_0v29_complement.txt", "n2_n moves -0.290 V"),
+    ("chain_ngspice_wrong_way.txt", "n1 moves -0.400 V"),
+    ("chain_ngspice_wrong_way_complement.txt", "n1_n moves \\+0.400 V"),
+])
+def test_rail_short_of_the_least_swing_fails(name, moves):
+    with pytest.raises(chain.ChainError, match=f"at tt: A rise: {moves}, less than the least guaranteed swing "
+                                               "of 0.30 V$"):
+        simulation(name)
+
+
+def test_rails_just_past_the_least_swing_pass():
+    passed = simulation("chain_ngspice_swing_0v31.txt")
+    assert passed.crossings["n1"] == pytest.approx(144.7035)
+    assert passed.crossings["n2_n"] == pytest.approx(171.7644)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(chain.ChainError, match="at tt: no netlist at .*absent.spice"):
         chain.run_spice(ch.CORNERS["tt"], tmp_path / "absent.spice", tmp_path)
@@ -185,6 +279,44 @@ def test_missing_netlist_fails(tmp_path):
 def test_unknown_corner_on_the_command_line(capsys):
     assert chain.main(["--corner", "sf"]) == 1
     assert "at sf: no such corner, only tt, ss, ff" in capsys.readouterr().err
+
+
+# comparison
+
+# Each edge's simulation with figures of its own, and A_N crossing apart from A, so a path read
+# from the other edge or from the other rail shows.
+RISE = chain.Simulation(
+    {"A": 110.0, "A_N": 112.0, "n1": 144.7, "n1_n": 134.8, "n2": 172.8, "n2_n": 171.8, "X": 224.3, "X_N": 215.2},
+    {"A": 30.0, "A_N": 30.0, "n1": 38.0, "n1_n": 96.5, "n2": 41.8, "n2_n": 103.1, "X": 56.0, "X_N": 127.3})
+FALL = chain.Simulation(
+    {"A": 110.0, "A_N": 108.0, "n1": 161.0, "n1_n": 150.0, "n2": 212.0, "n2_n": 201.0, "X": 270.0, "X_N": 255.0},
+    {"A": 30.0, "A_N": 30.0, "n1": 91.0, "n1_n": 40.0, "n2": 99.0, "n2_n": 44.0, "X": 150.0, "X_N": 60.0})
+
+# stage pins of each path, the A_N paths leaving b1 on X_N
+PATH_PINS = {
+    ("A", "rise"): ("b1/X", "b2/X", "b3/X"),
+    ("A", "fall"): ("b1/X", "b2/X", "b3/X"),
+    ("A_N", "fall"): ("b1/X_N", "b2/X", "b3/X"),
+    ("A_N", "rise"): ("b1/X_N", "b2/X", "b3/X"),
+}
+
+
+@pytest.mark.parametrize("start, end, delay, slew, first", [
+    ("A rise", "X rise", 114.3, 56.0, 34.7),
+    ("A fall", "X fall", 160.0, 150.0, 51.0),
+    ("A_N fall", "X rise", 112.3, 56.0, 22.8),
+    ("A_N rise", "X fall", 162.0, 150.0, 42.0),
+])
+def test_each_path_read_from_the_simulation_of_its_own_edge(start, end, delay, slew, first):
+    sta = {key: chain.Timing(100.0, 100.0, tuple(chain.Stage(stage, pin, 30.0, 50.0)
+                                                  for stage, pin in zip(chain.STAGES, pins)))
+           for key, pins in PATH_PINS.items()}
+    comparisons = chain.compare("tt", {True: RISE, False: FALL}, sta)
+    [found] = [comparison for comparison in comparisons if comparison.start == start]
+    assert found.end == end
+    assert found.spice.delay == pytest.approx(delay)
+    assert found.spice.slew == pytest.approx(slew)
+    assert found.spice.stages[0].delay == pytest.approx(first)
 
 
 # whole path, on the built views
