@@ -195,9 +195,13 @@ detailed_placement
 check_placement -verbose
 
 # fill
+# filler_placement steps along a row by each filler's width in whole sites,
+# so an abstract wider than its sites overlaps its neighbour unnoticed.
 filler_placement $fillers
 global_connect
-check_placement -verbose
+if {[catch {check_placement -verbose} message]} {
+  fail "$design: placement is not legal after fill ($message)"
+}
 
 # rails
 set metal1 [$tech findLayer Metal1]

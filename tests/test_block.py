@@ -103,9 +103,20 @@ def test_lef_without_a_direction(tmp_path):
 
 def test_schematic_with_other_ports(tmp_path):
     shutil.copy(CASES / "vireo_mcml_buf_1_no_vbp_port.spice", tmp_path / "vireo_mcml_buf_1.spice")
-    with pytest.raises(vireo_demo.NetlistError, match="lane_buf_1 connects A A_N VBN VBP X X_N, "
-                                                      "vireo_mcml_buf_1 has A A_N VBN X X_N"):
+    with pytest.raises(vireo_demo.NetlistError, match="^vireo_demo: lane_buf_1 connects A A_N VBN VBP X X_N, "
+                                                      "vireo_mcml_buf_1 has A A_N VBN X X_N$"):
         vireo_demo.build(cells_dir=tmp_path)
+
+
+def test_cell_with_a_port_the_lane_leaves_open(tmp_path):
+    cells, lefs = tmp_path / "cells", tmp_path / "lef"
+    cells.mkdir()
+    lefs.mkdir()
+    shutil.copy(CASES / "vireo_demo_buf_extra_port.spice", cells / "vireo_mcml_buf_1.spice")
+    shutil.copy(CASES / "vireo_demo_buf_extra_port.lef", lefs / "vireo_mcml_buf_1.lef")
+    with pytest.raises(vireo_demo.NetlistError, match="^vireo_demo: lane_buf_1 connects A A_N VBN VBP X X_N, "
+                                                      "vireo_mcml_buf_1 has A A_N EN VBN VBP X X_N$"):
+        vireo_demo.build(cells_dir=cells, lef_dir=lefs)
 
 
 def test_missing_schematic(tmp_path):
@@ -136,11 +147,25 @@ def test_undriven_output():
 
 # place and route
 
-def flow(tmp_path, netlist, lef_dir=ROOT / "lef"):
+def flow(tmp_path, netlist, lef_dir=ROOT / "lef", script=ROOT / "block/flow.tcl"):
     env = dict(os.environ, BLOCK_NETLIST=str(netlist), BLOCK_LEF_DIR=str(lef_dir),
                BLOCK_OUT_DIR=str(tmp_path / "out"), BLOCK_THREADS="1")
-    return subprocess.run(["openroad", "-no_splash", "-exit", str(ROOT / "block/flow.tcl")], cwd=ROOT, env=env,
+    return subprocess.run(["openroad", "-no_splash", "-exit", str(script)], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=300)
+
+
+def one_buffer(tmp_path):
+    netlist = tmp_path / "vireo_demo.v"
+    netlist.write_text(vireo_demo.build(1))
+    return netlist
+
+
+def lef_with(tmp_path, view, case):
+    """The committed LEF folder with one view replaced by a case."""
+    lef_dir = tmp_path / "lef"
+    shutil.copytree(ROOT / "lef", lef_dir)
+    shutil.copy(CASES / case, lef_dir / view)
+    return lef_dir
 
 
 def special_wires(def_text, net):
@@ -241,6 +266,30 @@ def test_missing_lef_stops_the_flow(tmp_path, missing, message):
     assert re.search(f"error: .*{message}", output), output[-2000:]
 
 
+def test_fill_that_overlaps_its_neighbour_stops_the_flow(tmp_path):
+    result = flow(tmp_path, one_buffer(tmp_path), lef_with(tmp_path, "vireo_fill_2.lef", "block_fill_2_wide.lef"))
+    assert result.returncode != 0
+    output = result.stdout + result.stderr
+    assert "error: vireo_demo: placement is not legal after fill" in output, output[-2000:]
+    assert re.search(r"FILLER_\S+ \(vireo_fill_\d\) overlaps", output)
+    assert not (tmp_path / "out/vireo_demo.odb").exists()
+
+
+@pytest.mark.parametrize("script, fill, message", [
+    ("block_route_once.tcl", "block_fill_2_obstruction_in_nm.lef",
+     r"detailed routing left \d+ violations, listed in .*/out/vireo_demo\.drc\.rpt"),
+    ("block_route_leaves_a_open.tcl", None, "detailed routing left nets open"),
+], ids=["violations", "open net"])
+def test_unclean_routing_stops_the_flow(tmp_path, script, fill, message):
+    lef_dir = lef_with(tmp_path, "vireo_fill_2.lef", fill) if fill else ROOT / "lef"
+    result = flow(tmp_path, one_buffer(tmp_path), lef_dir, CASES / script)
+    assert result.returncode != 0
+    output = result.stdout + result.stderr
+    assert re.search(f"error: vireo_demo: {message}", output), output[-2000:]
+    assert not (tmp_path / "out/vireo_demo.odb").exists()
+    assert not (tmp_path / "out/vireo_demo.def").exists()
+
+
 # streaming
 
 def stream(tmp_path, def_path, gds_dir):
@@ -253,6 +302,24 @@ def test_stream_needs_each_cell_gds(tmp_path, routed):
     result = stream(tmp_path, routed[0], tmp_path)
     assert result.returncode == 1
     assert re.search(r"vireo_\w+\.gds: not found, and .*vireo_demo.def places vireo_\w+", result.stderr)
+    assert not (tmp_path / "out.gds").exists()
+
+
+@pytest.mark.parametrize("fault", ["another cell", "empty cell"])
+def test_stream_needs_each_cell_in_its_gds(tmp_path, routed, fault):
+    gds_dir = tmp_path / "gds"
+    for cell in ("vireo_mcml_buf_1", "vireo_fill_1", "vireo_fill_2"):
+        layout.build(cell, gds_dir / f"{cell}.gds")
+    assert re.search(r"^    - \S+ vireo_fill_2 ", routed[0].read_text(), flags=re.M)
+    if fault == "another cell":
+        shutil.copy(gds_dir / "vireo_fill_1.gds", gds_dir / "vireo_fill_2.gds")
+    else:
+        empty = db.Layout()
+        empty.create_cell("vireo_fill_2")
+        empty.write(str(gds_dir / "vireo_fill_2.gds"))
+    result = stream(tmp_path, routed[0], gds_dir)
+    assert result.returncode == 1
+    assert f"error: vireo_fill_2: no layout taken from {gds_dir}" in result.stderr
     assert not (tmp_path / "out.gds").exists()
 
 

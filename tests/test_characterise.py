@@ -245,6 +245,25 @@ def test_bias_deck_solves_the_stand_in_alone():
     assert "echo \"nodeset ff\"" in deck and "let vbp = v(vbp)" in deck
 
 
+def test_static_deck_holds_each_state_at_its_own_levels():
+    deck = ch.static_deck(BUFFER, TT, NODESET)
+    for state, a, a_n in (("A=0 A_N=1", 0.8, 1.2), ("A=1 A_N=0", 1.2, 0.8)):
+        assert (f"alter @va[pwl] = [ 0 {a:g} 1 {a:g} ]\nalter @va_n[pwl] = [ 0 {a_n:g} 1 {a_n:g} ]\nop\n"
+                f"let current = i(vdd)\necho \"state {state}\"\n") in deck
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_static_deck_labels_each_edge_of_the_pin(rising):
+    deck = ch.static_deck(BUFFER, TT, NODESET)
+    label = f"echo \"edge A {'rise' if rising else 'fall'}\""
+    block = deck[:deck.index(label)]
+    block = block[block.rindex("alter @va[pwl]"):]
+    pin = [float(v) for v in re.search(r"alter @va\[pwl\] = \[ (.*) \]", block).group(1).split()[1::2]]
+    complement = [float(v) for v in re.search(r"alter @va_n\[pwl\] = \[ (.*) \]", block).group(1).split()[1::2]]
+    assert (pin[0], pin[-1]) == ((0.8, 1.2) if rising else (1.2, 0.8))
+    assert (complement[0], complement[-1]) == ((1.2, 0.8) if rising else (0.8, 1.2))
+
+
 def test_static_deck_keeps_the_bias_on_its_own_supply():
     deck = ch.static_deck(BUFFER, ch.CORNERS["ss"], NODESET)
     assert "XDUT A A_N X X_N VBN_CELL VBP_CELL VDD VSS vireo_mcml_buf_1" in deck
@@ -442,6 +461,41 @@ def test_capacitance_is_charge_over_the_input_swing():
     _, capacitance = ch.statics(BUFFER, TT, static_records(charge=-3.68e-16))
     assert capacitance["A"] == {"rise": pytest.approx(0.92), "fall": pytest.approx(0.92)}
     assert capacitance["VBP"]["rise"] == pytest.approx(8.0)
+
+
+def unequal_records(order):
+    """Static records in which each state, and each pin on each edge, carries its own value.
+
+    The charges are (into A, into A_N) in C; the source of the rising pin delivers its charge.
+    """
+    small, large = (3.6e-16, 4.0e-16), (4.4e-16, 4.8e-16)
+    rise, fall = (large, small) if order == 0 else (small, large)
+    currents = (-19e-6, -21e-6) if order == 0 else (-21e-6, -19e-6)
+    records = static_records()
+    for record, current in zip(records[:2], currents):
+        record["values"]["current"] = current
+    records[2]["values"] = {"charge_pin": -rise[0], "charge_complement": rise[1]}
+    records[3]["values"] = {"charge_pin": fall[0], "charge_complement": -fall[1]}
+    return records, rise, fall, currents
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_each_state_and_edge_keeps_its_own_value(order):
+    records, rise, fall, currents = unequal_records(order)
+    assert [record["label"] for record in records[:4]] == ["A=0 A_N=1", "A=1 A_N=0", "A rise", "A fall"]
+    leakage, capacitance = ch.statics(BUFFER, TT, records)
+    assert leakage == {"A=0 A_N=1": pytest.approx(-currents[0] * 1.2e9),
+                       "A=1 A_N=0": pytest.approx(-currents[1] * 1.2e9)}
+    assert capacitance["A"] == {"rise": pytest.approx(rise[0] / 0.4e-15), "fall": pytest.approx(fall[0] / 0.4e-15)}
+    # A_N rises while A falls
+    assert capacitance["A_N"] == {"rise": pytest.approx(fall[1] / 0.4e-15),
+                                  "fall": pytest.approx(rise[1] / 0.4e-15)}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_static_records_read_in_any_order(order):
+    records, *_ = unequal_records(order)
+    assert ch.statics(BUFFER, TT, records[::-1]) == ch.statics(BUFFER, TT, records)
 
 
 # worst and largest

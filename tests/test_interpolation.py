@@ -2,8 +2,8 @@ import dataclasses
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
+from vireo import accuracy
 from vireo import characterise as ch
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,33 +37,11 @@ def misses(table, simulated, slews, loads):
 
 
 def liberty_tables(path, output, related):
-    cell = [group for group in parse_liberty(Path(path).read_text()).get_groups("cell") if group.args[0] == CELL][0]
-    pin = [group for group in cell.get_groups("pin") if group.args[0] == output][0]
-    timing = [group for group in pin.get_groups("timing") if str(group["related_pin"]).strip('"') == related][0]
-    return {kind: timing.get_groups(kind)[0].get_array("values").tolist()
+    """Each timing table of one arc, as rows over the cell's slews and columns over its loads."""
+    entries = accuracy.read_tables(path)
+    return {kind: [[entries[CELL, output, related, kind, slew, load] for load in BUFFER.loads_ff]
+                   for slew in BUFFER.slews_ps]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-
-
-# the miss rule
-
-@pytest.mark.parametrize("table, simulated, missed", [
-    (40.0, 38.1, False),     # 1.9 ps, 5.0 %
-    (40.0, 37.9, True),      # 2.1 ps, 5.5 %
-    (40.0, 42.2, True),      # 2.2 ps under, 5.2 %
-    (150.0, 143.0, False),   # 7.0 ps, 4.9 %
-    (150.0, 142.6, True),    # 7.4 ps, 5.2 %
-    (150.0, 157.8, False),   # 7.8 ps under, 4.9 %
-    (150.0, 158.0, True),    # 8.0 ps under, 5.1 %
-])
-def test_miss_needs_both_limits(table, simulated, missed):
-    found = misses([[table, table], [table, table]], [[simulated]], (10.0, 30.0), (1.0, 2.0))
-    assert bool(found) == missed
-
-
-def test_middle_of_each_interval_is_interpolated():
-    table = [[10.0, 20.0], [30.0, 40.0]]
-    assert bilinear(table, 0, 0) == pytest.approx(25.0)
-    assert middles((10.0, 30.0, 70.0)) == (20.0, 50.0)
 
 
 # the built library against ngspice
