@@ -105,3 +105,50 @@ def test_iverilog_compiles_the_model(tmp_path):
 def test_committed_model_comes_from_the_committed_library(tmp_path):
     built = verilog.generate(ROOT / "lib" / "tt" / "vireo_mcml.lib", tmp_path, source="build/lib/tt/vireo_mcml.lib")
     assert built[0].read_text() == (ROOT / "verilog" / f"{CELL}.v").read_text()
+
+
+BENCH = """`timescale 1ps/1ps
+module bench;
+  reg a = 0;
+  wire x, x_n;
+  vireo_mcml_buf_1 dut (.A(a), .A_N(~a), .X(x), .X_N(x_n), .VBN(1'b0), .VBP(1'b0));
+  always @(x) $display("X %0t %b", $time, x);
+  always @(x_n) $display("X_N %0t %b", $time, x_n);
+  initial begin
+    #1000 a = 1;
+    #1000 a = 0;
+    #1000 $finish;
+  end
+endmodule
+"""
+
+
+def simulate(tmp_path, model):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog and vvp must be on PATH"
+    (tmp_path / "bench.v").write_text(BENCH)
+    compiled = subprocess.run([iverilog, "-g2005", "-gspecify", "-o", str(tmp_path / "bench.vvp"),
+                               str(tmp_path / "bench.v"), str(model)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    done = subprocess.run([vvp, "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return [(pin, int(time), value) for pin, time, value in
+            (line.split() for line in done.stdout.splitlines() if line.startswith("X"))]
+
+
+def test_vvp_follows_the_input_after_each_edges_delay(tmp_path):
+    rise_x, fall_x = 28.0 + 12.0 * STANDARD, 39.0 + 13.0 * STANDARD
+    rise_x_n, fall_x_n = 27.0 + 12.0 * STANDARD, 38.0 + 13.0 * STANDARD
+    model = verilog.generate(write_library(tmp_path), tmp_path / "v")[0]
+    changes = simulate(tmp_path, model)
+
+    # A rises at 1 ns and falls at 2 ns, after the model's first settling from X
+    # The model's timescale rounds each delay to 1 ps.
+    expected = [
+        ("X", round(1000 + rise_x), "1"),
+        ("X_N", round(1000 + fall_x_n), "0"),
+        ("X", round(2000 + fall_x), "0"),
+        ("X_N", round(2000 + rise_x_n), "1"),
+    ]
+    after_start = [change for change in changes if change[1] >= 1000]
+    assert sorted(after_start) == sorted(expected)
