@@ -150,7 +150,7 @@ The second design review read the change that brought the first cell, with its m
 Review of the characteriser
 ---------------------------
 
-The review after the fills, the chainable Liberty and the resized buffer measured the characteriser's cost and accuracy outside the project. This table holds its findings on the characteriser, L1, L2, L3 and F4. Its other findings concern the bias cell, the tests and the clocked cells, and come with the issues that build those. Figures in the last column come from the build of commit ec9d632 (doc/liberty.rst and doc/ci_budget.rst).
+The review after the fills, the chainable Liberty and the resized buffer measured the characteriser's cost and accuracy outside the project. This table holds its findings on the characteriser, L1, L2, L3 and F4. Its other findings are in the next table. Figures in the last column come from the build of commit ec9d632 (doc/liberty.rst and doc/ci_budget.rst).
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,53 @@ The review after the fills, the chainable Liberty and the resized buffer measure
      - medium
      - The characteriser that takes every shape of cell, in the next issues, is to skip side states in which the output does not toggle, stop its setup and hold bisection early, and give the self-timed cells 3 loads over their 2 to 1 band. One deck of our own clocked cells with its preamble is timed before the line is taken as met.
      - The projection in doc/ci_budget.rst, which still exceeds the 12-minute line.
+
+Review of the bias, the tests and the clocked cells
+---------------------------------------------------
+
+The same review simulated the buffer's tail and mirror and a replica-bias amplifier, and ran 35 planted changes through pytest. One reviewer then read the requirements and the plan that followed, and found F1 to F3 beside F4. This table holds those findings. Where the part is not built yet, the last column names the stage that adds the cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The tail's headroom is least at ss and 125 C, where the tail's VDS exceeds its VDSAT by 27 mV and the mirror's diode by 11 mV, not at ss and -40 C. At ff and 125 C the on-side input device sits 19 mV below its VDSAT.
+     - medium
+     - benches/mcml_buf.sp prints the second buffer's tail VDS less its VDSAT as tail_margin_mv at every point. Two-level trees are sized against ss and 125 C as well as -40 C.
+     - tail_margin_mv at the nine points, least 27.2 mV at ss and 125 C in run A of doc/replica_bias.rst, where a hand estimate and the cell's own tail device on the schematic give the same figure. No bench prints the on-side input device's margin at ff and 125 C yet. Stage 4: the latch's bench.
+   * - E2
+     - The copy of the on-side device above the mirror's diode is in triode with 54 to 57 mV across it, so the diode's drain sits below VBN while the tails' drains sit 0.43 to 0.60 V up. At ff the tails carry 6.7 to 8.5 % more than IREF.
+     - low
+     - doc/replica_bias.rst and the stand-in's comment say where the diode's drain sits. The row mcml_tail allows the difference, and vireo_mcml_rbias inherits the mirror.
+     - Row mcml_tail at the nine points of ``signoff run``.
+   * - E3
+     - A five-transistor amplifier with an NMOS pair stalls at 0.10 to 0.12 V at ss where VBP must reach 0.052 V. A single-stage symmetrical amplifier reaches about 0.06 V, but with 12 dB of loop gain at ss and 125 C it leaves 8.8 % of swing error against the 10 % row.
+     - high
+     - vireo_mcml_rbias takes its gain from a stage ahead of the output stage, with 3 points of margin on rbias_swing at every point. The 40 uA rows stay listed until the loads come in segments.
+     - Stage 2: rows rbias_swing, rbias_pm and rbias_start at 10, 20 and 40 uA.
+   * - T1
+     - 13 of 35 planted bugs passed every test, among them swapped measure lines of the bench's second and third buffers, crossing levels taken from the wrong net in the chain deck, a rail moving the wrong way, a loosened report reader, unswapped complement edges in the static states, and removed placement, routing and stream checks.
+     - medium
+     - A test that fails on each kind, in the file that tests that code.
+     - A new test for each kind in tests/test_mcml_buf_bench.py, tests/test_bias_standin.py, tests/test_chain.py, tests/test_characterise.py and tests/test_block.py. Each of the twelve kinds, applied to a copy of the tree that holds these tests, failed at least one of them. One form of the chain deck's crossing level passes the built tests, because at tt every net settles within about 0.5 mV of the input's levels, and only the deck's text catches it.
+   * - F1
+     - A latch's operating point in hold is not its stored state. A latch of the buffer's sizes in hold with D = 1 gives Q = D at tt and the opposite at ff, so a clock-to-Q arc taken from the operating point would exist at one corner only.
+     - high
+     - Sequential cells write their old state inside each point's transient and read the start level just before the measured edge.
+     - Stage 3, the characteriser for every shape of cell, and stage 4, the latch's arcs.
+   * - F2
+     - With CLK low an STCML gate sits in its wake-up state, so a point started from that operating point is a wake-up evaluation of about 0.10 V.
+     - high
+     - Each clocked point runs one evaluation and one DP-firing precharge before its measured edge.
+     - Stage 3: the STCML cell's characterisation and row stcml_wake.
+   * - F3
+     - At ss and 125 C the device that pulls VBP to 52 mV has an intrinsic gain of at most 2.5, and a cascode halves each device's VDS, so a cascoded output adds no gain.
+     - medium
+     - The cascode is dropped. The gain comes from a first stage, budgeted with the output stage counted at no more than 2.5.
+     - Stage 2: rbias_swing at ss and 125 C.
