@@ -200,7 +200,7 @@ The same review simulated the buffer's tail and mirror and a replica-bias amplif
      - The tail's headroom is least at ss and 125 C, where the tail's VDS exceeds its VDSAT by 27 mV and the mirror's diode by 11 mV, not at ss and -40 C. At ff and 125 C the on-side input device sits 19 mV below its VDSAT.
      - medium
      - benches/mcml_buf.sp prints the second buffer's tail VDS less its VDSAT as tail_margin_mv at every point. Two-level trees are sized against ss and 125 C as well as -40 C.
-     - tail_margin_mv at the nine points, least 27.2 mV at ss and 125 C in run A of doc/replica_bias.rst, where a hand estimate and the cell's own tail device on the schematic give the same figure. No bench prints the on-side input device's margin at ff and 125 C yet. Stage 4: the latch's bench.
+     - Project row mcml_tail_margin, 0 mV or more at the nine points, and mcml_tail_margin_iref at 10 and 40 uA, whose 40 uA points are listed. tail_margin_mv is least, 27.2 mV, at ss and 125 C in run A of doc/replica_bias.rst, where a hand estimate and the cell's own tail device on the schematic give the same figure. No bench prints the on-side input device's margin at ff and 125 C yet. Stage 4: the latch's bench.
    * - E2
      - The copy of the on-side device above the mirror's diode is in triode with 54 to 57 mV across it, so the diode's drain sits below VBN while the tails' drains sit 0.43 to 0.60 V up. At ff the tails carry 6.7 to 8.5 % more than IREF.
      - low

@@ -102,6 +102,8 @@ Tail current and headroom
 
 The bench prints tail_margin_mv, the second buffer's tail VDS less its saturation voltage VDSAT. signoff renumbers the extracted cell's devices, so the bench reads VDSAT from a probe, a copy of the tail with its gate at VBN whose drain a controlled source holds at the tail's drain. The probe carries the tail's current and draws nothing from the cell.
 
+The project row mcml_tail_margin in signoff/vireo.toml holds the figure at 0 mV or more at every point, and mcml_tail_margin_iref does the same at 10 and 40 uA.
+
 .. list-table::
    :header-rows: 1
 
@@ -472,4 +474,4 @@ We drew the pair at 0.5/0.13 and the loads at 0.3/0.15, with the tail unchanged.
 Tail band
 ---------
 
-One load width cannot serve the whole 10 to 40 uA band with these sizes. At 10 uA every swing and tail row holds (swing 0.347 to 0.440 V, tail 10.1 to 11.6 uA, tail headroom at least 156 mV), and the delay rises to 123 to 151 ps, which no row holds at that end. At 40 uA VBP reaches 0 V at tt from 27 C and at ss at every temperature. The loads then cannot carry the tail, the swing grows to 0.41 to 0.47 V at tt and 0.80 to 0.87 V at ss, the tail at ss falls to 29 to 31 uA as its drain drops to 0.10 to 0.12 V, 140 to 257 mV under its VDSAT, and the third buffer's fall at ss takes 107 to 112 ps. At tt and 125 C the tail sits 2 mV under its VDSAT. At ff and 40 uA the tail carries 41.1 to 41.6 uA, just over the band, for the reason given under Tail current and headroom. These stay in signoff/pending under mcml_swing_iref, mcml_tail_iref and mcml_delay_iref.
+One load width cannot serve the whole 10 to 40 uA band with these sizes. At 10 uA every swing and tail row holds (swing 0.347 to 0.440 V, tail 10.1 to 11.6 uA, tail headroom at least 156 mV), and the delay rises to 123 to 151 ps, which no row holds at that end. At 40 uA VBP reaches 0 V at tt from 27 C and at ss at every temperature. The loads then cannot carry the tail, the swing grows to 0.41 to 0.47 V at tt and 0.80 to 0.87 V at ss, the tail at ss falls to 29 to 31 uA as its drain drops to 0.10 to 0.12 V, 140 to 257 mV under its VDSAT, and the third buffer's fall at ss takes 107 to 112 ps. At tt and 125 C the tail sits 2 mV under its VDSAT. At ff and 40 uA the tail carries 41.1 to 41.6 uA, just over the band, for the reason given under Tail current and headroom. These stay in signoff/pending under mcml_swing_iref, mcml_tail_iref, mcml_tail_margin_iref and mcml_delay_iref.
