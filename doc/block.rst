@@ -36,12 +36,12 @@ VBN and VBP are ordinary nets to the router. Abutted MCML cells join their Metal
 Seeds
 -----
 
-The detailed router takes the seed 1. The global and detailed placers have no seed, and the global router's random mode stays off. Repeated runs wrote byte-identical DEF and ODB, and the DEF was the same with 1, 2 and 8 threads apart from its date line.
+The detailed router takes the seed 1. The global and detailed placers have no seed, and the global router's random mode stays off. On commit 1fb2f69, three runs of ``taskset -c 6,7 openroad -no_splash -exit block/flow.tcl``, each with a ``BLOCK_OUT_DIR`` of its own, wrote byte-identical DEF and ODB. Two more runs with ``BLOCK_THREADS`` at 1 and at 8 wrote the same two files byte for byte.
 
 Results
 -------
 
-These figures come from ``taskset -c 2,3 openroad -no_splash -exit block/flow.tcl`` on the netlist of commit 250e457, run three times.
+These figures come from the three runs of the flow on commit 1fb2f69 above, with 2 threads.
 
 .. list-table::
    :header-rows: 1
@@ -58,6 +58,6 @@ These figures come from ``taskset -c 2,3 openroad -no_splash -exit block/flow.tc
    * - Nets
      - 14
    * - Run time on two cores
-     - 2.1 to 2.7 s
+     - 2.9 to 3.4 s
 
-The routed check of ``signoff run`` passes on this block: every row cell is used, the kit's KLayout deck finds no marker and LVS matches all 20 devices with every port labelled.
+The routed check passes on this block in ``taskset -c 6,7 signoff run signoff/vireo.toml --only routed`` on commit 1fb2f69. It finds every row cell used as now drawn, the kit's KLayout deck reports no violation, and LVS matches all 20 devices and each of the block's eight pins as a port.

@@ -29,12 +29,12 @@ CI runs ``.ci/run`` on a machine with two cores and must end within 60 minutes. 
    * - Kit reference check of the characteriser
      - 3 min
 
-The largest single simulation will be the adder bench, with about 530 devices, run once at each of the three corners. It does not exist yet, so we time a proxy of the same size, ``benches/ci_proxy.sp``: 106 vireo_mcml_buf_1 in a chain on the stand-in bias, driven by a 0.5 GHz differential clock, over 72 ns at a maximum time step of 1 ps, the characteriser's step when we measured it. Every stage switches on every edge, so the proxy is a busy circuit for its size. We write the deck with ``python benches/ci_proxy.py --out benches/ci_proxy.sp`` and do not edit it by hand.
+The largest single simulation will be the adder bench, with about 530 devices, run once at each of the three corners. It does not exist yet, so we time a proxy of the same size, ``benches/ci_proxy.sp``: 106 vireo_mcml_buf_1 in a chain on the stand-in bias, driven by a 0.5 GHz differential clock, over 72 ns at a maximum time step of 1 ps. Every stage switches on every edge, so the proxy is a busy circuit for its size. We write the deck with ``python benches/ci_proxy.py --out benches/ci_proxy.sp`` and do not edit it by hand.
 
 Measurements
 ------------
 
-The proxy and bench runs below used the buffer as first drawn, with 0.5 um loads; the loads are 0.3 um now, which leaves the device count and the switching of the proxy as they were. Every run was held to two cores with ``taskset`` on the development machine. Cores 0 and 1 were taken by another job during this work, so the commands name another pair, and other jobs ran on the remaining cores. The signoff commands ran from the project's root. signoff starts ngspice with one thread (``OMP_NUM_THREADS=1``), while plain ngspice uses both cores through OpenMP. The plain runs used a copy of the folder that ``signoff sim`` wrote for ci_proxy at tt, with the kit's ``.spiceinit`` beside ``run.sp`` and ``PDK=ihp-sg13g2``; for 5 and 10 ps only the ``tran`` line was changed.
+The runs below used the tree of commit 1fb2f69, built by ``make`` in a clone of the project. Each run was held to one or two cores with ``taskset`` on the development machine, and other jobs ran on its remaining cores. They spread repeated runs of one command by up to 60 %, and a time from a single run carries that uncertainty. The signoff commands ran from the clone's root. signoff starts ngspice with one thread (``OMP_NUM_THREADS=1``), while plain ngspice uses both cores through OpenMP. The plain runs used a copy of the folder that ``signoff sim`` wrote for ci_proxy at tt, with the kit's ``.spiceinit`` beside ``run.sp`` and ``PDK=ihp-sg13g2``. For 5 and 10 ps only the ``tran`` line was changed.
 
 .. list-table::
    :header-rows: 1
@@ -44,29 +44,35 @@ The proxy and bench runs below used the buffer as first drawn, with 0.5 um loads
      - Command
      - Result
    * - Proxy, 72 ns at 1 ps, as signoff runs it
-     - ``/usr/bin/time taskset -c 6,7 signoff sim signoff/vireo.toml ci_proxy --schematic --corner tt``
-     - 24 min 31 s (1463 s of CPU); chain delay 6.437 ns, end swing 0.383 V
+     - ``/usr/bin/time taskset -c 7 signoff sim signoff/vireo.toml ci_proxy --schematic --corner tt``
+     - 23 min 20 s (1396 s of CPU); chain delay 5.942 ns, end swing 0.401 V
    * - Proxy, 72 ns at 1 ps, ngspice with two threads
      - ``/usr/bin/time taskset -c 6,7 ngspice -b run.sp``
-     - 20 min 0 s (2036 s of CPU); chain delay 6.433 ns, end swing 0.383 V
+     - 15 min 15 s (1818 s of CPU); chain delay 5.942 ns, end swing 0.401 V
    * - Proxy, 72 ns at 5 ps, two threads
      - the same, with ``tran 5p 72n 0 5p``
-     - 5 min 6 s; chain delay 6.434 ns, end swing 0.383 V
+     - 3 min 32 s; chain delay 5.943 ns, end swing 0.401 V
    * - Proxy, 72 ns at 10 ps, two threads
      - the same, with ``tran 10p 72n 0 10p``
-     - 2 min 18 s; chain delay 6.435 ns, end swing 0.383 V
+     - 2 min 2 s; chain delay 5.945 ns, end swing 0.401 V
    * - Proxy, 72 ns at 10 ps, one thread
-     - ``OMP_NUM_THREADS=1 /usr/bin/time taskset -c 2 ngspice -b run.sp``
-     - 3 min 34 s (209 s of CPU); same figures
-   * - DRC of vireo_mcml_buf_1, 2.4 um by 7.56 um
-     - ``taskset -c 4,5 signoff run signoff/vireo.toml --only drc``
-     - 20 s as printed by signoff; by its logs the front end took 2 s, the back end 9 s and the extra rules 6 s
+     - ``OMP_NUM_THREADS=1 /usr/bin/time taskset -c 7 ngspice -b run.sp``
+     - 3 min 11 s (191 s of CPU); same figures
+   * - DRC of vireo_mcml_buf_1, vireo_fill_1 and vireo_fill_2
+     - ``taskset -c 6,7 signoff run signoff/vireo.toml --only drc``
+     - 14 and 16 s as printed by signoff in two runs. By the logs of the second, the front end took 5 s and the extra rules 7 s side by side, then the back end 10 s, and their rule tables ran for 0.9, 3.5 and 7.8 s of that
+   * - Abutment pairs of the same three cells
+     - ``taskset -c 6,7 signoff run signoff/vireo.toml --only abutment``
+     - 14 s as printed by signoff
+   * - Routed check of vireo_demo, DRC and LVS of 20 cells
+     - ``taskset -c 6,7 signoff run signoff/vireo.toml --only routed``
+     - 17 s as printed by signoff
    * - mcml_buf bench at tt, 3 temperatures and the IREF study, 9 runs
-     - ``/usr/bin/time taskset -c 4,5 signoff sim signoff/vireo.toml mcml_buf --corner tt``
-     - 55 s (102 s of CPU, about 11 s a run)
+     - ``/usr/bin/time taskset -c 6,7 signoff sim signoff/vireo.toml mcml_buf --corner tt``
+     - 41 and 53 s in two runs (78 and 97 s of CPU, 9 to 11 s a run)
    * - Place and route of vireo_demo, 20 cells (4 vireo_mcml_buf_1 and 16 fill) in 2 rows, three runs
-     - ``/usr/bin/time taskset -c 2,3 openroad -no_splash -exit block/flow.tcl``
-     - 2.1 to 2.7 s
+     - ``/usr/bin/time taskset -c 6,7 openroad -no_splash -exit block/flow.tcl``
+     - 2.9 to 3.4 s
 
 A whole CI run
 --------------
@@ -131,14 +137,14 @@ We characterised one corner of vireo_mcml_buf_1 with the characteriser of commit
 Cost a point
 ~~~~~~~~~~~~
 
-Run alone on one core, the decks of vireo_mcml_buf_1 at tt took 7.3 s for the rising edge and 5.6 s for the falling one, 0.107 s a point over 120 points with the models' load of about 0.3 s a deck included. The static deck took 0.5 s and the bias operating point 0.3 s. A corner of the buffer is therefore about 14 s of ngspice CPU. A buffer deck simulates 12 devices, the cell's six and the stand-in's six, so a point costs about 9 ms a device.
+We ran each deck that ``make lib`` leaves under build/characterise/tt on commit 1fb2f69 five times, alone on one core, as ``OMP_NUM_THREADS=1 PDK=ihp-sg13g2 /usr/bin/time taskset -c 7 ngspice -b deck.sp`` in its folder. These decks are the same, byte for byte, as those of commit ec9d632. The rising edge of vireo_mcml_buf_1 took 6.4 to 9.2 s of CPU and the falling one 6.5 to 10.5 s. Other jobs on the machine spread each figure, so we take the least of each, 12.9 s for both edges, or 0.107 s a point over 120 points with the models' load included. The static deck took 0.45 to 0.59 s and the bias operating point 0.16 to 0.34 s. A corner of the buffer is therefore about 14 s of ngspice CPU. A buffer deck simulates 12 devices, the cell's six and the stand-in's six, so a point costs about 9 ms a device.
 
-None of our clocked cells exists yet, so ``python -m benches.cost_probe`` measures the preamble on the kit's latch sg13g2_dlhq_1 with the same step and window rule and the axes of vireo_mcml. A point of GATE to Q that first writes the old state and closes the latch cost 1.54 and 1.80 times a point of D to Q on the same cell in two runs on one core of the development machine (``taskset -c 6``). The kit's inverter, NAND2, XOR2, A21O and latch cost 8 to 11 ms a device a point in the same runs, close to the buffer's 9 ms.
+None of our clocked cells exists yet, so ``python -m benches.cost_probe`` measures the preamble on the kit's latch sg13g2_dlhq_1 with the same step and window rule and the axes of vireo_mcml. We ran ``taskset -c 7 python -m benches.cost_probe --runs 5`` on commit 1fb2f69, and before it the same command with its default of two runs. Over the seven runs a point of GATE to Q that first writes the old state and closes the latch cost 1.28 to 1.72 times a point of D to Q on the same cell, and 1.52 times on the least of each arc's five runs. On the least of their five runs the kit's inverter, NAND2, XOR2, A21O and latch cost 8 to 10 ms a device a point, close to the buffer's 9 ms.
 
 Projection of the planned library
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The projection below takes 9 ms a device a point, a preamble factor of 1.7 on every point of a clocked cell, constraint tables of 3 by 3 found by bisection of 8 steps, and 0.9 s a cell and corner for its static deck and the bias point. Device counts of the planned cells are our estimates from their circuits in the architecture, with the stand-in's six devices on every MCML deck. Tables are 10 slews by 6 loads. A point is one input edge of one side state, with every output of the cell measured in the same transient.
+The projection below takes 9 ms a device a point, a preamble factor of 1.7 on every point of a clocked cell, constraint tables of 3 by 3 found by bisection of 8 steps, and 0.9 s a cell and corner for its static deck and the bias point. The factor of 1.7 lies near the top of the runs above, and 0.9 s is about the most that the static deck and the bias point took together. Device counts of the planned cells are our estimates from their circuits in the architecture, with the stand-in's six devices on every MCML deck. Tables are 10 slews by 6 loads. A point is one input edge of one side state, with every output of the cell measured in the same transient.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +239,8 @@ With all three the projection is 34.3 minutes on two cores, 2.9 times the 12-min
 What the figures mean
 ---------------------
 
-At a 1 ps step the adder bench does not fit. One proxy run takes 24.5 minutes as signoff runs it, so the three corners take about 49 minutes on two cores, two runs side by side and then the third. That is four times the spec step's 12 minutes and most of the whole CI. Two threads for one run do not rescue it, since the second thread saved only about a fifth of the time.
+At a 1 ps step the adder bench does not fit. One proxy run takes 23.3 minutes as signoff runs it, so the three corners take about 47 minutes on two cores, two runs side by side and then the third. That is four times the spec step's 12 minutes and most of the whole CI. Two threads for one run do not rescue it. The second thread brought one run down to 15.3 minutes, so the three corners one after the other would still take 46 minutes.
 
-The adder bench judges errors, the least swing, a delay limit of 1500 ps and a DC leakage, none of which needs a 1 ps step. On the proxy a 10 ps step moves the delay through 105 stages by 0.03 % and leaves the swing unchanged, in a seventh of the time. The adder bench is therefore to bound its step at 10 ps and its vector list at 72 ns. Its three corners then take about 7 minutes on two cores, and the mcml_buf bench adds about 3 minutes for all its rows at three corners, which leaves about 2 minutes of the spec step's 12 for the later single-cell benches and the fault. That margin is thin, so each new bench states its run time when it is added.
+The adder bench judges errors, the least swing, a delay limit of 1500 ps and a DC leakage, none of which needs a 1 ps step. On the proxy a 10 ps step moves the delay through 105 stages by 0.05 % and leaves the swing unchanged, in a seventh of the time. The adder bench is therefore to bound its step at 10 ps and its vector list at 72 ns. Its three corners then take about 6.5 minutes on two cores, and the mcml_buf bench adds 2 to 2.7 minutes for all its rows at three corners, which leaves about 3 minutes of the spec step's 12 for the later single-cell benches and the fault. That margin is thin, so each new bench states its run time when it is added.
 
-One small cell takes 20 s of DRC, most of it the fixed cost of loading the deck three times. With the two fill cells beside the buffer, DRC of the three cells took 44 s and the abutment pairs 47 s. The routed check of vireo_demo, DRC and LVS of 20 cells, took 32 s, and its place and route 2 s. Both grow with the block, which will hold the adder and every other row cell.
+Alone on two cores, DRC of the three cells took 14 to 16 s, and the three runs of the kit's deck spent nearly half of their time outside their rule tables. The abutment pairs took 14 s. The routed check of vireo_demo, DRC and LVS of 20 cells, took 17 s, and its place and route about 3 s. In the whole CI run of commit ec9d632 above, with the checks side by side, DRC took 60 s, the abutment pairs 89 s and the routed check 69 s. The routed check and the place and route grow with the block, which will hold the adder and every other row cell.

@@ -30,14 +30,19 @@ Each threshold is a share of the pin's own swing, at inputs and outputs alike.
 
 The characteriser drives each input pair across VDD/3, from VDD - VDD/3 to VDD, because the replica holds every MCML output at that swing. A and A_N are straight ramps that cross the input delay point at the same instant, as signoff's arcs check drives them. An output's levels are the DC operating points of the input's two states, with its load and bias, and its delay and slew points follow from them. The least guaranteed swing of 0.30 V is not a threshold. It bounds the output levels instead: the characteriser stops if an output's low level is above VDD - 0.30 V or its high level below VDD - 0.03 V, and signoff's logic check holds the same bounds through ``levels`` in signoff/vireo.toml.
 
-An output slew therefore spans the same share of a swing as the input slew of the next cell, and OpenSTA can hand it on unchanged. Before this convention the input slew spanned 15 % of a 0.30 V input swing and the output slew 15 % of VDD, so every hop read four times slower than it was.
+An output slew therefore spans the same share of a swing as the input slew of the next cell, and OpenSTA can hand it on unchanged. Before this convention the input slew spanned 15 % of a 0.30 V input swing and the output slew 15 % of VDD, so every hop read four times slower than it was, 15 % of VDD being four times 15 % of 0.30 V.
 
 Why 65 and 25 to 75
 ~~~~~~~~~~~~~~~~~~~
 
-The rise of an MCML output is faster than its fall, because the PMOS load's resistance is several times higher at the low level. The two rails of a pair therefore meet at about two thirds of their swing, and the next stage switches as they meet. With the delay point at 65 %, both rails of a pair reach it close to the instant the pair crosses. OpenSTA then gets about the same arrival from the A arc and the A_N arc, and the later of the two, which it keeps, is not far behind the real crossing. At 50 % the slow falling rail arrives long after the crossing, and in the runs on the coarser axis below every path read 13 to 24 % slow.
+The rise of an MCML output is faster than its fall, because the PMOS load's resistance is several times higher at the low level. The two rails of a pair therefore meet above the middle of their swing, and the next stage switches as they meet. With the delay point at 65 %, both rails of a pair reach it close to the instant the pair crosses. OpenSTA then gets about the same arrival from the A arc and the A_N arc, and the later of the two, which it keeps, is not far behind the real crossing. At 50 % the slow falling rail arrives long after the crossing, and in the runs below every path read 13 to 26 % slow.
 
-We chose the shares by timing a chain of three buffers in OpenSTA and in ngspice (the chain test below) with libraries characterised at each setting. These runs used the tree of commit 3d1835d, where the buffer still had its earlier sizes, and changed only vireo/thresholds.py. They kept the same slew axis and the loads up to 3 fF, which is all that the chain puts on a cell.
+We chose the shares by timing a chain of three buffers in OpenSTA and in ngspice (the chain test below) with libraries characterised at each setting. The runs used the tree of commit 3d1835d, where the buffer still had its earlier sizes, with ``DELAY_SHARE``, ``SLEW_LOWER`` and ``SLEW_UPPER`` set in vireo/thresholds.py and nothing else changed. They kept that commit's slew axis and loads, of which the chain uses those up to 3 fF. At each setting, here 65 % with 25 and 75 %, the commands were these, and the same with ss in place of tt::
+
+    python -m vireo.characterise --corner tt --out build/study/d65_s25_75/tt.lib vireo_mcml_buf_1
+    python -m vireo.chain --corner tt --liberty build/study/d65_s25_75/tt.lib
+
+The table gives the worst delay and slew errors that the chain prints.
 
 .. list-table::
    :header-rows: 1
@@ -46,6 +51,14 @@ We chose the shares by timing a chain of three buffers in OpenSTA and in ngspice
      - Slew points
      - Worst path delay error, tt and ss
      - Worst last-stage slew error, tt and ss
+   * - 50 %
+     - 20 and 80 %
+     - +25.5 %, +16.3 %
+     - -28.1 %, -29.3 %
+   * - 60 %
+     - 20 and 80 %
+     - +15.0 %, +4.1 %
+     - +20.5 %, -17.7 %
    * - 65 %
      - 20 and 80 %
      - +7.0 %, +9.3 %
@@ -58,13 +71,21 @@ We chose the shares by timing a chain of three buffers in OpenSTA and in ngspice
      - 25 and 75 %
      - +6.0 %, +8.7 %
      - +15.3 %, -15.4 %
+   * - 65 %
+     - 30 and 70 %
+     - +5.2 %, +7.2 %
+     - -18.3 %, -20.4 %
+   * - 70 %
+     - 20 and 80 %
+     - +17.3 %, +20.8 %
+     - +34.4 %, +21.0 %
 
-Earlier runs on a coarser axis of five slews and five loads moved the delay point with slews at 20 and 80 %. The worst delay error was +24.3 % at 50 %, +14.9 % at 60 %, +9.5 % at 65 % and +20.7 % at 70 %. Slew points at 30 and 70 % brought the rising slew to +10.0 % or less but left the falling slew 17 to 18 % short, so no symmetric pair of slew points keeps both edges within 15 %. The rising last stage reads slow because OpenSTA takes its slew from the A_N arc, whose input is the slow falling rail. The falling last stage reads fast because its long tail lies outside the ramp that a table assumes.
+With the slew points at 20 and 80 %, the worst delay error over both corners is least at 65 %. Slew points at 30 and 70 % bring the rising slew within +7.5 % but leave the falling slew 18 to 20 % short, and at 25 and 75 % both edges miss 15 % by less than half a point, so none of these pairs keeps both edges within 15 %. The rising last stage reads slow because OpenSTA takes its slew from the A_N arc, whose input is the slow falling rail. The falling last stage reads fast because its long tail lies outside the ramp that a table assumes.
 
 Worked example at tt
 ~~~~~~~~~~~~~~~~~~~~
 
-The point of vireo_mcml_buf_1's tables at 30 ps and 4 fF, from the tt characterisation of the build of commit ec9d632:
+The point of vireo_mcml_buf_1's tables at 30 ps and 4 fF, from ``make lib`` on commit ec9d632, whose tables equal the committed lib/tt/vireo_mcml.lib. The output levels are the operating points that its rising deck prints.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +137,7 @@ Each table point is one transient inside a deck that covers one input edge of on
 
 The window only has to hold the delay and slew points, since the levels do not come from it. A slow fall whose lower slew point lies outside the window fails its measurement and stops the cell, so a window that is too short cannot pass unseen.
 
-Energy needs the whole settling tail, which the window cuts. Each energy entry therefore adds the charge the supply has still to give after the window, each output's load times its distance from its settled level. In the build of commit ec9d632 this adds -0.58 fJ to the edge's -15.5 fJ at ff, 10 ps and 9 fF, the point with the longest tail. The comparison below holds every energy entry against the reference's 6 ns window.
+Energy needs the whole settling tail, which the window cuts. Each energy entry therefore adds the charge the supply has still to give after the window, each output's load times its distance from its settled level. In ``make lib`` on commit ec9d632 this term adds -0.58 fJ to the edge's -15.5 fJ at ff, 10 ps and 9 fF, the point with the longest tail. The comparison below holds every energy entry against the reference's 6 ns window.
 
 The static deck solves the leakage of each state, the charge into each input over its swing at the middle slew with a window of 1.5 ns plus the load term, which the Miller tail of the output needs, and the bias pins' capacitance from a small-signal probe.
 
@@ -149,7 +170,7 @@ The reference is the same characterisation with a 1 ps step and every point's wi
      - +5.1 % of a 2.9 ps delay (+0.15 ps), X rise at 270 ps and 1 fF
      - +0.053 fJ (+0.77 %), largest share +2.0 % (0.035 fJ) at 1 fF
 
-Every one of the 2880 delay and slew entries lies within 0.5 ps or 0.5 % of the reference. The tables of commit 807cf31, which read the final level at the end of a fixed window with a 1 ps step, missed that bound in 80 entries at tt, 44 at ss and 188 at ff. Their worst was the ff fall of X at 10 ps and 9 fF, where the output had not settled by the window's end:
+Every one of the 2880 delay and slew entries lies within 0.5 ps or 0.5 % of the reference. The committed tables of commit 807cf31, which read the final level at the end of a fixed window with a 1 ps step, missed that bound in 80 entries at tt, 44 at ss and 188 at ff, compared with the same reference by ``python -m vireo.accuracy --corner tt ss ff`` with ``--tables`` naming them. Their worst was the ff fall of X at 10 ps and 9 fF, where the output had not settled by the window's end:
 
 .. list-table::
    :header-rows: 1
@@ -201,14 +222,14 @@ Limits of the tables
      - 1, 2, 3, 4, 6, 9
      - ``max_capacitance`` 9 on X and X_N
 
-The slew axis reaches 700 ps. From a sharp input the buffer's own falling output takes up to 553 ps at 9 fF at ff, and from any input on the axis no more than 657 ps, so a chain of buffers at any load stays on the table. Points were added where bilinear interpolation between them missed ngspice by more than 5 % and 2 ps. tests/test_interpolation.py simulates the middle of every slew and load interval of the A to X arc at tt and requires the table to agree within signoff's tolerance of 5 % or 2 ps.
+The slew axis reaches 700 ps. In the tables of commit ec9d632 the buffer's own falling output takes up to 553 ps from a sharp input, at 9 fF and ff, and no more than 657 ps from any input on the axis at any corner, so a chain of buffers at any load stays on the table. Points go where bilinear interpolation between their neighbours would otherwise miss ngspice by more than 5 % and 2 ps. tests/test_interpolation.py holds this at tt. It simulates the middle of every slew and load interval of the A to X arc and requires the table to agree within signoff's tolerance of 5 % or 2 ps.
 
 Paths
 -----
 
 signoff's arcs check simulates single arcs, so whole paths are tested here. tests/test_chain.py runs OpenSTA on a chain of three vireo_mcml_buf_1 with the built Liberty, 30 ps on A and A_N and 2 fF on X and X_N, and ngspice on the same chain of extracted cells on the stand-in bias, at tt, ss and ff, for both edges and through both rails. The ngspice side takes each net's levels from the operating points of the two input states, as the characteriser does. The path delays must agree within 10 % and the last stage's slew within 15 %, and a path that OpenSTA times negative or does not find fails. ``python -m vireo.chain --corner tt`` prints both sides stage by stage.
 
-The table gives the worst errors of OpenSTA against ngspice on the build of commit ec9d632, and at ff also on the Liberty of commit 807cf31, whose fixed window left the slow falls short.
+The table gives the worst errors of OpenSTA against ngspice that ``python -m vireo.chain --corner tt`` prints, and the same at ss and ff, on the build of commit ec9d632. The last row is the same run at ff with ``--liberty`` naming the committed ff Liberty of commit 807cf31, whose fixed window left the slow falls short.
 
 .. list-table::
    :header-rows: 1
@@ -241,9 +262,9 @@ The table gives the worst errors of OpenSTA against ngspice on the build of comm
 
 The settled tables hardly move the chain, whose 2 fF loads settle within the old window too. At ss every path delay reads slow by more than the 10 % bound, most of it in the second stage. The delay point of 65 % was chosen on the buffer's earlier sizes, where the delays agreed within +8.7 % at ss. At ff the falling path reads 10.7 % slow, and the last rising slew 23.1 % slow, because OpenSTA takes it from the A_N arc, whose input is the slow falling rail, and that rail is slowest at ff. These misses stay in the test as strict xfails, with the rows plan:chain:ss_delay, plan:chain:ff_delay and plan:chain:ff_slew in signoff/pending.
 
-The first stage of every path already reads slow in OpenSTA, so we checked the pin capacitance against a second measure. tests/test_input_charge.py drives the A and A_N of one buffer from a second buffer through zero-volt sources and divides the charge each rail delivers over the edge by that rail's own swing, with levels from the operating points and a window of 4 ns. On the build of commit ec9d632 the result lies within 0.1 % of the Liberty capacitance on both edges at every corner (1.2034 fF against 1.2033 fF at tt, 1.1829 against 1.1823 at ss, 1.2294 against 1.2293 at ff), and the test holds it within 2 % at tt and ff. The whole charge is therefore right, and we read the first stage's error as a matter of when it arrives. Part of it is Miller charge that follows the slow fall of the receiver's X_N, after the driver has passed its delay point, while a single capacitance loads the driver with all of it from the start.
+The first stage of every path already reads slow in OpenSTA, so we checked the pin capacitance against a second measure. tests/test_input_charge.py drives the A and A_N of one buffer from a second buffer through zero-volt sources and divides the charge each rail delivers over the edge by that rail's own swing, with levels from the operating points and a window of 4 ns. We ran the test's ``simulate`` at tt, ss and ff on the build of commit ec9d632 and read the capacitances with its ``liberty_capacitance``. The result lies within 0.1 % of the Liberty capacitance on both edges at every corner, and the mean of the two edges against the Liberty's ``capacitance`` is 1.2031 fF against 1.2033 fF at tt, 1.1829 against 1.1823 at ss and 1.2294 against 1.2293 at ff. The test holds it within 2 % at tt and ff. The whole charge is therefore right, and we read the first stage's error as a matter of when it arrives. Part of it is Miller charge that follows the slow fall of the receiver's X_N, after the driver has passed its delay point, while a single capacitance loads the driver with all of it from the start.
 
-We repeated the study on the resized buffer, with libraries characterised from the tree of commit a3b0b01 and only vireo/thresholds.py changed. No setting keeps both corners inside both bounds with room to spare.
+We repeated the study on the resized buffer, on the tree of commit a3b0b01 with the same two commands at tt and ss and only vireo/thresholds.py changed. No setting keeps both corners inside both bounds with room to spare.
 
 .. list-table::
    :header-rows: 1
