@@ -1,3 +1,4 @@
+import functools
 import math
 import os
 import re
@@ -7,6 +8,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+
+from vireo import mcml_buf
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -87,13 +90,12 @@ def read_figures(stdout):
 
 @pytest.fixture
 def bench(tmp_path, probe_osdi):
-    def run(model="ideal_mcml.spice", bias="ideal_bias_standin.spice", probe="ideal_probe_nmos.spice",
-            model_text=None, itail=20e-6, rx=20e3, rxn=None, cx=3.3e-15, cxn=None, extra=""):
-        return run_bench(tmp_path, probe_osdi, model, bias, probe, model_text, itail, rx, rxn, cx, cxn, extra)
-    return run
+    return functools.partial(run_bench, tmp_path, probe_osdi)
 
 
-def run_bench(tmp_path, probe_osdi, model, bias, probe, model_text, itail, rx, rxn, cx, cxn, extra):
+def run_bench(tmp_path, probe_osdi, model="ideal_mcml.spice", bias="ideal_bias_standin.spice",
+              probe="ideal_probe_nmos.spice", model_text=None, itail=20e-6, rx=20e3, rxn=None, cx=3.3e-15,
+              cxn=None, extra=""):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("mcml_buf: ngspice is not on PATH")
@@ -476,8 +478,6 @@ def test_probe_without_vdss_prints_no_margin(bench):
 
 
 def test_probe_is_a_copy_of_the_tail():
-    from vireo import mcml_buf
-
     sizes = mcml_buf.read_sizes(ROOT / "cells" / "vireo_mcml_buf_1.spice")
     probes = re.findall(r"^(X\w+) (\w+) (\w+) (\w+) (\w+) sg13_lv_nmos w=(\S+)u l=(\S+)u ng=1 m=(\d+)$",
                         DECK.read_text(), re.M)
