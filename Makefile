@@ -1,5 +1,6 @@
 PYTHON := .venv/bin/python
-MCML_CELLS := vireo_mcml_buf_1
+MCML_CELLS := vireo_mcml_buf_1 vireo_mcml_term_1 vireo_mcml_rbias
+TIMED_CELLS := vireo_mcml_buf_1
 FILL_CELLS := vireo_fill_1 vireo_fill_2
 CELLS := $(MCML_CELLS) $(FILL_CELLS)
 CORNERS := tt ss ff
@@ -47,13 +48,13 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 
 # characterisation, every corner from one queue of runs
 lib: $(LIBERTY)
-$(addprefix build/%/,$(CORNERS:=/vireo_mcml.lib)): $(EXTRACTED) build/lef/vireo_mcml_buf_1.lef benches/bias_standin.spice signoff/vireo.limits.toml $(SOURCES) | env
-	$(PYTHON) -m vireo.characterise --corner $(CORNERS) --out 'build/$*/{corner}/vireo_mcml.lib' $(MCML_CELLS)
+$(addprefix build/%/,$(CORNERS:=/vireo_mcml.lib)): $(EXTRACTED) build/lef/vireo_mcml_buf_1.lef build/lef/vireo_mcml_rbias.lef signoff/vireo.limits.toml $(SOURCES) | env
+	$(PYTHON) -m vireo.characterise --corner $(CORNERS) --out 'build/$*/{corner}/vireo_mcml.lib' $(TIMED_CELLS)
 
 # one run writes every model
 verilog: $(VERILOG)
 $(addprefix build/%/,$(CELLS:=.v)): build/lib/tt/vireo_mcml.lib $(SOURCES) | env
-	$(PYTHON) -m vireo.verilog --lib $< --out build/$* --fill $(FILL_CELLS)
+	$(PYTHON) -m vireo.verilog --lib $< --out build/$* --fill $(FILL_CELLS) --no-logic $(filter-out $(TIMED_CELLS),$(MCML_CELLS))
 
 # demonstrator block
 block: $(BLOCK).odb $(BLOCK).def $(BLOCK).gds

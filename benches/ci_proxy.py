@@ -6,9 +6,6 @@ from pathlib import Path
 STAGES = 106
 
 HEAD = """\
-* The bias is vireo_bias_standin, a stand-in until vireo_mcml_rbias exists. Its
-* subcircuit comes from [spice] include in the configuration, as for the fixture.
-
 .param period=2n
 .param edge=20p
 .param low={vdd - 0.4}
@@ -19,7 +16,8 @@ VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 
 * bias
-XBIAS VBN VBP VDDB 0 vireo_bias_standin iref=20u
+IIREF VDDB IREF 20u
+XBIAS IREF VBN VBP VDDB 0 vireo_mcml_rbias
 
 * input pair
 VA N0 0 pulse({vdd} {low} {period/4} {edge} {edge} {period/2 - edge} {period})
@@ -29,6 +27,7 @@ VA_N N0_N 0 pulse({low} {vdd} {period/4} {edge} {edge} {period/2 - edge} {period
 CONTROL = """\
 .control
 set noaskquit
+set num_threads=1
 save v(n1) v(n1_n) v(nLAST) v(nLAST_n)
 
 * 72 ns at a 1 ps step

@@ -1,8 +1,5 @@
 mcml_buf: three vireo_mcml_buf_1 on the replica bias at standard load
 
-* The bias is vireo_bias_standin, a stand-in until vireo_mcml_rbias exists. Its
-* subcircuit comes from [spice] include in the configuration, as for the fixture.
-
 .param iref=20u
 .param period=4n
 .param edge={min(20p, period/8)}
@@ -19,7 +16,8 @@ VDDB VDDB 0 {vdd}
 VTAIL VSS2 0 0
 
 * bias
-XBIAS VBN VBP VDDB 0 vireo_bias_standin iref={iref}
+IIREF VDDB IREF {iref}
+XBIAS IREF VBN VBP VDDB 0 vireo_mcml_rbias
 
 * input pair
 VA A 0 pulse({vdd} {low} {period/4} {edge} {edge} {period/2 - edge} {period})
@@ -61,6 +59,7 @@ ETP TPD 0 X2.TAIL 0 1
 
 .control
 set noaskquit
+set num_threads=1
 
 * levels with A high, then low, at 0.25 GHz
 save all @n.xtp.nsg13_lv_nmos[vdss]

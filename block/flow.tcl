@@ -104,19 +104,51 @@ set vdd_y [expr {$row_height / 2}]
 
 # floorplan
 set cell_width 0.0
+set widest_sites 0
 foreach inst [$block getInsts] {
   set master [$inst getMaster]
   if {[[$master getSite] getName] ne $site} {
     fail "$netlist: [$inst getName] is a [$master getName], which is not on site $site"
   }
-  set cell_width [expr {$cell_width + [$master getWidth] / double($units)}]
+  set width [expr {[$master getWidth] / double($units)}]
+  set inst_sites($inst) [expr {round($width / $site_width)}]
+  set cell_width [expr {$cell_width + $width}]
+  set widest_sites [expr {max($widest_sites, $inst_sites($inst))}]
 }
 set core_area [expr {$cell_width * $row_height / $utilisation}]
 set rows [expr {max(1, round(sqrt($core_area) / $row_height))}]
-set row_sites [expr {int(ceil($cell_width / $utilisation / $rows / $site_width))}]
+set row_sites [expr {max($widest_sites, int(ceil($cell_width / $utilisation / $rows / $site_width)))}]
 set strap_cell_sites [expr {round([[[ord::get_db] findMaster $strap_cell] getWidth] / double($units) / $site_width)}]
 set columns [expr {max(2, int(ceil(double($row_sites) / $strap_pitch_sites)) + 1)}]
+set free_sites $row_sites
 set row_sites [expr {$row_sites + $columns * $strap_cell_sites}]
+
+# strap columns, by first site
+set last_column [expr {$row_sites - $strap_cell_sites}]
+set column_sites {}
+for {set index 0} {$index < $columns} {incr index} {
+  lappend column_sites [expr {round(double($last_column) * $index / ($columns - 1))}]
+}
+set end_columns [list [lindex $column_sites 0] [lindex $column_sites end]]
+set inner_gap [expr {[lindex $column_sites 1] - $strap_cell_sites}]
+
+# wide cells
+# A cell wider than the gap between two strap columns, such as the replica
+# bias, cannot sit under the straps. Each takes a row of its own from the
+# bottom, where only the columns at the row ends stand. The rows then hold
+# the core's area at the target utilisation, and one row at least is left
+# to the other cells.
+set wide {}
+foreach inst [$block getInsts] {
+  if {$inst_sites($inst) > $inner_gap} {
+    lappend wide $inst
+  }
+}
+set wide_rows [llength $wide]
+if {$wide_rows > 0} {
+  set area_rows [expr {int(ceil($cell_width / $utilisation / ($free_sites * $site_width)))}]
+  set rows [expr {max($area_rows, $wide_rows + 1)}]
+}
 
 set core_x0 $margin_x
 set core_y0 $margin_y
@@ -158,21 +190,27 @@ foreach {name type} {VDD POWER VSS GROUND} {
 add_global_connection -net VDD -inst_pattern .* -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -inst_pattern .* -pin_pattern {^VSS$} -ground
 
+# wide cell rows
+set row_index 0
+foreach inst $wide {
+  set row [lindex [$block getRows] $row_index]
+  set origin [$row getOrigin]
+  $inst setOrient [$row getOrient]
+  $inst setLocation [expr {[lindex $origin 0] + [dbu [expr {$strap_cell_sites * $site_width}]]}] [lindex $origin 1]
+  $inst setPlacementStatus FIRM
+  incr row_index
+}
+
 # strap columns
 # Reserve the columns with fixed two-site fill before placement, because the
 # straps run on Metal2, which the MCML cells use almost over their full
 # height; a fill cell has nothing above its Metal1 rails. A column stands at
 # each end of the rows.
-set last_column [expr {$row_sites - $strap_cell_sites}]
-set column_sites {}
-for {set index 0} {$index < $columns} {incr index} {
-  lappend column_sites [expr {round(double($last_column) * $index / ($columns - 1))}]
-}
 set strap_master [[ord::get_db] findMaster $strap_cell]
 set row_index 0
 foreach row [$block getRows] {
   set origin [$row getOrigin]
-  foreach sites $column_sites {
+  foreach sites [expr {$row_index < $wide_rows ? $end_columns : $column_sites}] {
     set name "strap_fill_${row_index}_$sites"
     set inst [odb::dbInst_create $block $strap_master $name]
     $inst setOrient [$row getOrient]
@@ -231,9 +269,16 @@ foreach {name ys} [list VSS $vss_rails VDD $vdd_rails] {
 # VSS takes the first Metal2 track of each column and VDD the second. Each
 # meets only its own rails by Via1, and nothing is stacked above Metal2,
 # because the MCML cells' VBP stripe on Metal3 lies at the height of VDD.
+# The inner straps start at the upper edge of the rail above the last wide
+# row, clear of the wide cells' Metal2, and have pins at the top alone.
 set half_strap [dbu [expr {$strap_width / 2}]]
 set die_top [dbu $die_y1]
 set pin_length [dbu [expr {$margin_y / 2}]]
+if {$wide_rows > 0} {
+  set inner_bottom [expr {[dbu [expr {$core_y0 + $wide_rows * $row_height}]] + $half_rail}]
+} else {
+  set inner_bottom 0
+}
 foreach name {VSS VDD} {
   set bterm [odb::dbBTerm_create $supply($name) $name]
   $bterm setIoType INOUT
@@ -242,13 +287,20 @@ foreach name {VSS VDD} {
 }
 foreach sites $column_sites {
   set column_x [expr {$core_x0 + $sites * $site_width}]
+  set strap_bottom [expr {[lsearch -exact $end_columns $sites] >= 0 ? 0 : $inner_bottom}]
+  set pin_ends [list [expr {$die_top - $pin_length}] $die_top]
+  if {$strap_bottom == 0} {
+    set pin_ends [concat [list 0 $pin_length] $pin_ends]
+  }
   foreach {name track ys} [list VSS 0 $vss_rails VDD 1 $vdd_rails] {
     set x [dbu [expr {$column_x + $x_offset + $track * $x_pitch}]]
-    odb::dbSBox_create $wire($name) $metal2 [expr {$x - $half_strap}] 0 [expr {$x + $half_strap}] $die_top STRIPE
+    odb::dbSBox_create $wire($name) $metal2 [expr {$x - $half_strap}] $strap_bottom [expr {$x + $half_strap}] $die_top STRIPE
     foreach y $ys {
-      odb::dbSBox_create $wire($name) $via1 $x $y NONE
+      if {$y > $strap_bottom} {
+        odb::dbSBox_create $wire($name) $via1 $x $y NONE
+      }
     }
-    foreach {bottom top} [list 0 $pin_length [expr {$die_top - $pin_length}] $die_top] {
+    foreach {bottom top} $pin_ends {
       set pin [odb::dbBPin_create $term($name)]
       odb::dbBox_create $pin $metal2 [expr {$x - $half_strap}] $bottom [expr {$x + $half_strap}] $top
       $pin setPlacementStatus FIRM
@@ -262,9 +314,29 @@ foreach name {VDD VSS} {
 }
 
 # routing
+# The detailed router's pin access tries every pair of access points of
+# neighbouring pins in a core cell, and on the 100 um bias stripes of the
+# replica bias it had not finished after 20 minutes. It reaches a block's
+# pins one at a time, so the wide cells' masters are blocks while it runs.
+# It then warns for every access point on a block pin drawn as several
+# polygons, as VBN is, so that warning is silenced for this step alone.
 set_routing_layers -signal Metal2-Metal5
 global_route
+set wide_masters {}
+foreach inst $wide {
+  set master [$inst getMaster]
+  if {[lsearch -exact $wide_masters $master] < 0} {
+    lappend wide_masters $master
+    set master_type($master) [$master getType]
+    $master setType BLOCK
+  }
+}
+suppress_message DRT 6000
 detailed_route -or_seed $seed -output_drc $out_dir/$design.drc.rpt -verbose 0
+unsuppress_message DRT 6000
+foreach master $wide_masters {
+  $master setType $master_type($master)
+}
 set violations [detailed_route_num_drvs]
 if {$violations > 0} {
   fail "$design: detailed routing left $violations violations, listed in $out_dir/$design.drc.rpt"

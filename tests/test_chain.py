@@ -148,7 +148,8 @@ def test_input_pair_crosses_the_delay_share_together(rising):
 def test_deck_follows_the_characteriser():
     deck, _ = chain.deck(ch.CORNERS["ss"], False)
     assert ".lib cornerMOSlv.lib mos_ss" in deck and ".temp 125" in deck
-    assert "VDDB VDDB 0 1.08" in deck and "XBIAS VBN VBP VDDB VSS vireo_bias_standin" in deck
+    assert "VDDB VDDB 0 1.08" in deck and "XBIAS IREF VBN VBP VDDB VSS vireo_mcml_rbias" in deck
+    assert "IIREF VDDB IREF 20u" in deck and ".lib cornerRES.lib res_typ" in deck
     assert ".option seed=1" in deck and "set num_threads=1" in deck
     pin, complement = chain.input_edges(1.08, False)
     assert f"tran 1e-12 {pin[-1][0] + 2e-9:.6g} 0 1e-12" in deck
@@ -329,11 +330,10 @@ def simulations(tmp_path_factory):
 
 
 # Listed misses, each with its row in signoff/pending. At ss every path delay misses by a little more
-# than 10 %. At ff the falling path's delay misses by a little, and the rising path's last slew by
-# far more, since OpenSTA takes it from the A_N arc, whose input is the slow falling rail.
+# than 10 %. At ff the rising path's last slew misses by far more, since OpenSTA takes it from the
+# A_N arc, whose input is the slow falling rail.
 LISTED = {
     **{("ss", start, "delay"): "plan:chain:ss_delay" for start in ("A rise", "A fall", "A_N fall", "A_N rise")},
-    **{("ff", start, "delay"): "plan:chain:ff_delay" for start in ("A fall", "A_N rise")},
     **{("ff", start, "slew"): "plan:chain:ff_slew" for start in ("A rise", "A_N fall")},
 }
 

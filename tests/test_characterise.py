@@ -16,6 +16,7 @@ CELL = "vireo_mcml_buf_1"
 BUFFER = ch.CELLS[CELL]
 TT = ch.CORNERS["tt"]
 SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
+BIAS_SCHEMATIC = ROOT / "cells" / f"{ch.BIAS_CELL}.spice"
 
 
 def one_point(slew_ps=10.0, load_ff=4.0):
@@ -171,8 +172,9 @@ def test_timing_deck_sweeps_the_table_in_one_run():
     assert "reset" not in deck and "alterparam" not in deck
     assert ".nodeset v(VBN)=0.498949 v(VBP)=0.256808" in deck
     assert ".option seed=1" in deck and "set num_threads=1" in deck
-    assert ".lib cornerMOSlv.lib mos_tt" in deck
-    assert "XBIAS VBN VBP VDDB VSS vireo_bias_standin" in deck
+    assert ".lib cornerMOSlv.lib mos_tt" in deck and ".lib cornerRES.lib res_typ" in deck
+    assert ".include vireo_mcml_rbias.spice" in deck
+    assert "IIREF VDDB IREF 20u" in deck and "XBIAS IREF VBN VBP VDDB VSS vireo_mcml_rbias" in deck
     assert "VDDB VDDB 0 1.2" in deck
     assert "alter cx = 9e-15" in deck and "alter cx_n = 9e-15" in deck
     trigger = f"trig v(a) val={ch.Levels(1.2).input_delay:.6g} rise=1"
@@ -238,9 +240,11 @@ def test_window_must_outlast_the_ramp(stop, fails):
         deck()
 
 
-def test_bias_deck_solves_the_stand_in_alone():
+def test_bias_deck_solves_the_bias_cell_alone():
     deck = ch.bias_deck(ch.CORNERS["ff"])
-    assert "XBIAS VBN VBP VDDB VSS vireo_bias_standin" in deck and "VDDB VDDB 0 1.32" in deck
+    assert "IIREF VDDB IREF 20u" in deck and "XBIAS IREF VBN VBP VDDB VSS vireo_mcml_rbias" in deck
+    assert "VDDB VDDB 0 1.32" in deck and ".include vireo_mcml_rbias.spice" in deck
+    assert ".lib cornerRES.lib res_typ" in deck
     assert ".temp -40" in deck and "mos_ff" in deck and "XDUT" not in deck
     assert "echo \"nodeset ff\"" in deck and "let vbp = v(vbp)" in deck
 
@@ -610,20 +614,46 @@ def test_bias_point_gives_the_nodeset():
     (("2.568085e-01", "1.200000e+00"), "operating point: VBP is 1.2 V, outside the rails"),
 ])
 def test_missing_garbled_or_wrong_bias_point_fails(change, message):
-    with pytest.raises(ch.CharacteriseError, match=f"vireo_bias_standin at tt: {message}"):
+    with pytest.raises(ch.CharacteriseError, match=f"vireo_mcml_rbias at tt: {message}"):
         ch.bias_point(BIAS_OUTPUT.replace(*change), TT)
+
+
+BIAS_INPUT_OUTPUT = BIAS_OUTPUT.replace("characterised\n", "bias IREF\niref = 1.101700e+02\nmeasured\ncharacterised\n")
+
+
+def test_bias_input_gives_the_reference_capacitance():
+    assert ch.bias_input(BIAS_INPUT_OUTPUT, TT) == {"IREF": pytest.approx(110.17)}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("iref = 1.101700e+02\n", ""), "operating point: bias IREF: measurement failed: iref"),
+    (("bias IREF", "bias VBN"), "operating point: no result for bias IREF"),
+    (("1.101700e+02", "l10.17"), "operating point: cannot read 'iref = l10.17'"),
+    (("1.101700e+02", "-1.000000e-01"), "operating point: IREF reads -0.1 fF"),
+    (("1.101700e+02", "0.000000e+00"), "operating point: IREF reads 0 fF"),
+])
+def test_missing_garbled_or_wrong_bias_input_fails(change, message):
+    with pytest.raises(ch.CharacteriseError, match=f"vireo_mcml_rbias at tt: {message}"):
+        ch.bias_input(BIAS_INPUT_OUTPUT.replace(*change), TT)
+
+
+def test_bias_deck_reads_the_reference_input_small_signal():
+    deck = ch.bias_deck(TT)
+    assert "IPROBE 0 IREF dc 0 ac 1" in deck and "IIREF VDDB IREF 20u" in deck
+    assert f"ac lin 1 {ch.CAP_PROBE_HZ:g} {ch.CAP_PROBE_HZ:g}" in deck
+    assert deck.index("print vbp") < deck.index("ac lin")
 
 
 # ngspice runs
 
-def run_one(tmp_path, family, deck, netlist=SCHEMATIC, seconds=ch.DECK_SECONDS):
-    return ch.run_deck(ch.Run(family, deck, tmp_path / family.replace(" ", "_"), CELL, "tt", netlist),
+def run_one(tmp_path, family, deck, netlist=SCHEMATIC, seconds=ch.DECK_SECONDS, bias=BIAS_SCHEMATIC):
+    return ch.run_deck(ch.Run(family, deck, tmp_path / family.replace(" ", "_"), CELL, "tt", netlist, bias),
                        seconds=seconds)
 
 
-def simulate_point(tmp_path, netlist=SCHEMATIC, cell=None, corner=TT, window=ch.SHORT):
+def simulate_point(tmp_path, netlist=SCHEMATIC, cell=None, corner=TT, window=ch.SHORT, bias=BIAS_SCHEMATIC):
     job = ch.Job(cell or one_point(), corner, netlist, netlist.name)
-    return ch.characterise_cells([job], 2, tmp_path, window, static=False)[0]["tables"]
+    return ch.characterise_cells([job], 2, tmp_path, window, static=False, bias=bias)[0]["tables"]
 
 
 def test_delay_against_hand_calculation(tmp_path):
@@ -672,7 +702,7 @@ def test_pin_capacitance_against_hand_calculation(tmp_path):
     for edge in ("rise", "fall"):
         assert 0.7 < capacitance["A"][edge] / hand < 1.3
         assert capacitance["A_N"][edge] == pytest.approx(capacitance["A"][edge], rel=0.01)
-    # the tail, 20 uA from the stand-in's mirror, on 1.2 V
+    # the tail, 20 uA from the bias cell's mirror, on 1.2 V
     for value in leakage.values():
         assert value == pytest.approx(24000, rel=0.1)
 
@@ -722,6 +752,23 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     deck, _ = ch.timing_deck(one_point(), TT, True)
     with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: A rise: ngspice is not on PATH"):
         run_one(tmp_path, "A rise", deck)
+
+
+def test_missing_bias_netlist_fails(tmp_path):
+    deck, _ = ch.timing_deck(one_point(), TT, True)
+    with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: A rise: no netlist of vireo_mcml_rbias "
+                                                   "at .*absent.spice"):
+        run_one(tmp_path, "A rise", deck, bias=tmp_path / "absent.spice")
+
+
+def test_bias_netlist_goes_in_under_the_cell_s_name(tmp_path):
+    text = run_one(tmp_path, "operating point", ch.bias_deck(TT))
+    assert (tmp_path / "operating_point" / "vireo_mcml_rbias.spice").read_text() == BIAS_SCHEMATIC.read_text()
+    assert set(ch.bias_point(text, TT)) == {"VBN", "VBP"}
+
+
+def test_extracted_bias_is_the_default(tmp_path):
+    assert ch.bias_netlist("tt", root=tmp_path) == tmp_path / "build" / "extracted" / "vireo_mcml_rbias.spice"
 
 
 def test_missing_kit_fails(monkeypatch):
@@ -786,7 +833,7 @@ SETTLED = [("ff", "X", "fall", 10.0, 9.0), ("tt", "X", "rise", 700.0, 1.0), ("ss
 def test_built_entry_against_the_settled_reference(corner, output, edge, slew, load, tmp_path):
     built = accuracy.read_tables(ROOT / "build" / "lib" / corner / f"{ch.LIBRARY}.lib")
     settled = simulate_point(tmp_path, ch.extracted_netlist(CELL, corner), one_point(slew, load),
-                             ch.CORNERS[corner], ch.REFERENCE)[output][edge]
+                             ch.CORNERS[corner], ch.REFERENCE, ch.bias_netlist(corner))[output][edge]
     for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
         deviation = accuracy.Deviation((CELL, output, "A", kind, slew, load), built[CELL, output, "A", kind, slew, load],
                                        settled[key][0][0])

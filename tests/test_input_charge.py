@@ -192,6 +192,7 @@ def test_receiver_takes_its_input_through_its_own_source():
     assert "VSENSE_A X1 A2 0" in lines and "VSENSE_A_N X1_N A2_N 0" in lines
     assert "XDRIVER A A_N X1 X1_N VBN VBP VDD VSS vireo_mcml_buf_1" in lines
     assert "XRECEIVER A2 A2_N X2 X2_N VBN VBP VDD VSS vireo_mcml_buf_1" in lines
+    assert "XBIAS IREF VBN VBP VDDB VSS vireo_mcml_rbias" in lines and "IIREF VDDB IREF 20u" in lines
     assert [line for line in lines if line.startswith("C")] == ["CX2 X2 0 4f", "CX2_N X2_N 0 4f"]
     assert [line.split()[0] for line in lines if "A2" in line.split()] == ["VSENSE_A", "XRECEIVER"]
 

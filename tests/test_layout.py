@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from vireo import frame as fr
-from vireo import layout, mcml_buf, schematic, tech
+from vireo import layout, mcml_buf, mcml_term, schematic, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -214,3 +214,78 @@ def test_nokit(tmp_path, capsys):
 def test_unknown_cell(tmp_path):
     with pytest.raises(mcml_buf.LayoutError, match="^vireo_nothing_1: no layout generator"):
         layout.build("vireo_nothing_1", tmp_path / "x.gds")
+
+
+# termination, drawn on the buffer's plan
+
+TERM = mcml_term.CELL
+TERM_SOURCE = ROOT / "cells" / f"{TERM}.spice"
+
+
+def labels(ly, top, name):
+    found = {}
+    for it in top.begin_shapes_rec(ly.layer(*tech.layers()[name])).each():
+        found.setdefault(it.shape().text_string, []).append(it.shape().text_pos)
+    return found
+
+
+@pytest.fixture(scope="module")
+def termination(tmp_path_factory):
+    path = layout.build(TERM, tmp_path_factory.mktemp("term") / "term.gds")
+    ly = db.Layout()
+    ly.read(str(path))
+    return path, ly, ly.cell(TERM)
+
+
+def test_termination_draws_the_buffers_shapes(drawn, termination):
+    _path, (ly, top) = drawn
+    _term_path, term_ly, term = termination
+    for name in ("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+                 "Metal2.pin", "Metal3.pin", "prBoundary"):
+        assert (region(ly, top, name) ^ region(term_ly, term, name)).is_empty(), name
+
+
+def test_termination_keeps_the_input_pins(drawn, termination):
+    _path, (ly, top) = drawn
+    _term_path, term_ly, term = termination
+    buffer_labels, term_labels = labels(ly, top, "Metal1.text"), labels(term_ly, term, "Metal1.text")
+    assert term_labels == {name: spots for name, spots in buffer_labels.items() if name not in ("X", "X_N")}
+    assert {"A", "A_N"} <= set(term_labels)
+
+    # the buffer's pins less its two output bars
+    pins = region(term_ly, term, "Metal1.pin")
+    outputs = db.Region()
+    for name in ("X", "X_N"):
+        (position,) = buffer_labels[name]
+        outputs += db.Region([p for p in region(ly, top, "Metal1.pin").each() if p.bbox().contains(position)])
+    assert outputs.count() == 2
+    assert (pins ^ (region(ly, top, "Metal1.pin") - outputs)).is_empty()
+
+
+def test_termination_labels_no_inner_net(termination):
+    _path, term_ly, term = termination
+    found = set()
+    for name in ("Metal1.text", "Metal2.text", "Metal3.text"):
+        found |= set(labels(term_ly, term, name))
+    assert found == {"A", "A_N", "VBN", "VBP", "VDD", "VSS"}
+
+
+def test_termination_rebuild_is_byte_identical(tmp_path, termination):
+    path, _ly, _term = termination
+    assert layout.build(TERM, tmp_path / "again.gds").read_bytes() == path.read_bytes()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # the buffer's schematic under the termination's name, with its output ports
+    (".subckt vireo_mcml_term_1 A A_N VBN VBP VDD VSS", ".subckt vireo_mcml_term_1 A A_N Y Y_N VBN VBP VDD VSS",
+     "ports are A A_N Y Y_N VBN VBP VDD VSS, the layout draws A A_N VBN VBP VDD VSS"),
+    # one load on the other rail
+    ("XL2 Y VBP", "XL2 Y_N VBP", "expected one load"),
+])
+def test_bad_termination_schematic_names_the_cell(tmp_path, old, new, message):
+    text = TERM_SOURCE.read_text()
+    assert text.count(old) == 1
+    source = tmp_path / f"{TERM}.spice"
+    source.write_text(text.replace(old, new))
+    with pytest.raises(mcml_buf.LayoutError, match=f"^{TERM}: .*{message}"):
+        layout.build(TERM, tmp_path / "x.gds", source)

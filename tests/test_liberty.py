@@ -221,3 +221,40 @@ def test_input_slew_spans_the_same_share_as_an_output_slew():
     assert levels.input_level(SLEW_UPPER) - levels.input_level(SLEW_LOWER) == pytest.approx(
         (SLEW_UPPER - SLEW_LOWER) * levels.swing)
     assert levels.swing == pytest.approx(0.4)
+
+
+# the bias cell
+
+def bias_result(corner="tt"):
+    return {"kind": "bias", "name": "vireo_mcml_rbias", "corner": ch.CORNERS[corner], "inputs": ("IREF",),
+            "outputs": ("VBN", "VBP"), "capacitance": {"IREF": 110.2},
+            "netlist": "build/extracted/vireo_mcml_rbias.spice", "area": 783.8}
+
+
+def test_bias_cell_has_pins_and_no_arcs():
+    library = read(liberty.library([result(), bias_result()], "vireo_mcml"))
+    cells = {group.args[0]: group for group in library.get_groups("cell")}
+    assert sorted(cells) == [CELL, "vireo_mcml_rbias"]
+    bias = cells["vireo_mcml_rbias"]
+    assert bias["area"] == pytest.approx(783.8)
+    assert text(bias["dont_use"]) == "true"
+    assert text(pin(bias, "IREF")["direction"]) == "input"
+    assert pin(bias, "IREF")["capacitance"] == pytest.approx(110.2)
+    for name in ("VBN", "VBP"):
+        group = pin(bias, name)
+        assert text(group["direction"]) == "output"
+        assert group["function"] is None and not group.get_groups("timing")
+    templates = [group.args[0] for group in library.get_groups("lu_table_template")]
+    assert templates == [f"{CELL}_timing"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("capacitance", {}), "no capacitance for IREF"),
+    (("capacitance", {"IREF": 0.0}), "no capacitance for IREF"),
+    (("capacitance", {"IREF": float("nan")}), "no capacitance for IREF"),
+    (("area", 0), "no area"),
+])
+def test_garbled_bias_result_fails(change, message):
+    garbled = dict(bias_result(), **{change[0]: change[1]})
+    with pytest.raises(liberty.LibertyError, match=f"vireo_mcml_rbias at tt: {message}"):
+        liberty.library([result(), garbled], "vireo_mcml")

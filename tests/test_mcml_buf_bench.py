@@ -4,10 +4,11 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+from figures import Run
+from figures import read_figures as read_named
 
 from vireo import mcml_buf
 
@@ -35,14 +36,6 @@ SAMPLING_LEAST = 0.985
 
 # The rate search must land within 10 % of the hand rate.
 RATE_TOLERANCE = 0.10
-
-
-@dataclass
-class Run:
-    returncode: int
-    stdout: str
-    stderr: str
-    figures: dict
 
 
 def deck_text(model, bias, probe, itail, rx, rxn, cx, cxn, extra=""):
@@ -76,16 +69,7 @@ def probe_osdi(tmp_path_factory):
 
 
 def read_figures(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name not in FIGURES:
-            continue
-        try:
-            figures.setdefault(name, []).append(float(value))
-        except ValueError:
-            pytest.fail(f"mcml_buf: cannot read '{line}'")
-    return figures
+    return read_named(stdout, FIGURES, "mcml_buf")
 
 
 @pytest.fixture
@@ -93,7 +77,7 @@ def bench(tmp_path, probe_osdi):
     return functools.partial(run_bench, tmp_path, probe_osdi)
 
 
-def run_bench(tmp_path, probe_osdi, model="ideal_mcml.spice", bias="ideal_bias_standin.spice",
+def run_bench(tmp_path, probe_osdi, model="ideal_mcml.spice", bias="ideal_rbias.spice",
               probe="ideal_probe_nmos.spice", model_text=None, itail=20e-6, rx=20e3, rxn=None, cx=3.3e-15,
               cxn=None, extra=""):
     ngspice = shutil.which("ngspice")
@@ -436,11 +420,11 @@ def test_buffer_that_stops_has_no_rate(bench):
     assert run.figures["rate_ghz"] == [0.0]
 
 
-def test_missing_bias_standin_fails(bench):
+def test_missing_bias_cell_fails(bench):
     run = bench(bias=None)
     assert run.returncode != 0
     assert "unknown subckt" in run.stderr
-    assert "vireo_bias_standin" in run.stderr
+    assert "vireo_mcml_rbias" in run.stderr
     assert run.figures == {}
 
 
@@ -454,7 +438,7 @@ def test_buffer_cut_short_fails(bench):
 # tail margin
 
 # The ideal tests' probe device has vdss = VGS - 0.3 V, and the ideal bias holds VBN at
-# 20 uA * 25 kOhm = 0.50 V, so the probe's vdss is 0.20 V.
+# IREF's 20 uA on 25 kOhm, 0.50 V, so the probe's vdss is 0.20 V.
 @pytest.mark.parametrize("model, drain_v, margin_mv", [
     # tail node at 0 V: 0 - 0.20 V
     ("ideal_mcml.spice", 0.0, -200.0),

@@ -55,3 +55,42 @@ def test_zero_length_fails():
     text = ".subckt c A VSS\nXM A A VSS VSS sg13_lv_nmos w=1u l=0\n.ends c\n"
     with pytest.raises(schematic.SchematicError, match="l = 0"):
         schematic.parse(text)
+
+
+# replica and mirror of the bias cell against the buffer
+
+REPLICA = {
+    "XRL": ("XL1", {"d": "REP", "g": "VBP", "s": "VDD", "b": "VDD"}),
+    "XRON": ("XM1", {"d": "REP", "g": "VDD", "s": "RT", "b": "VSS"}),
+    "XROFF": ("XM2", {"d": "VDD", "g": "LOW", "s": "RT", "b": "VSS"}),
+    "XRT": ("XT", {"d": "RT", "g": "VBN", "s": "VSS", "b": "VSS"}),
+    "XDS": ("XM1", {"d": "IREF", "g": "VDD", "s": "DD", "b": "VSS"}),
+    "XD": ("XT", {"d": "DD", "g": "IREF", "s": "VSS", "b": "VSS"}),
+}
+
+
+def sizes(device):
+    return {key: device.params[key] for key in ("w", "l", "ng", "m")}
+
+
+@pytest.mark.parametrize("name", REPLICA)
+def test_replica_and_mirror_carry_the_buffers_devices(name):
+    bias = schematic.read(ROOT / "cells/vireo_mcml_rbias.spice")
+    buffer = schematic.read(ROOT / "cells/vireo_mcml_buf_1.spice")
+    counterpart, nets = REPLICA[name]
+    device = bias.devices[name]
+    assert device.model == buffer.devices[counterpart].model
+    assert sizes(device) == pytest.approx(sizes(buffer.devices[counterpart]))
+    assert {role: device.terminal(role) for role in nets} == nets
+
+
+@pytest.mark.parametrize("net, allowed", [
+    ("REP", {("XRL", "d"), ("XRON", "d"), ("XA2", "g")}),
+    ("RT", {("XRON", "s"), ("XROFF", "s"), ("XRT", "d")}),
+    ("DD", {("XDS", "s"), ("XD", "d")}),
+])
+def test_replica_nodes_carry_nothing_in_parallel(net, allowed):
+    bias = schematic.read(ROOT / "cells/vireo_mcml_rbias.spice")
+    found = {(device.name, role) for device in bias.devices.values()
+             for role, node in zip(schematic.KIT_DEVICES[device.model], device.nets) if node == net}
+    assert found == allowed

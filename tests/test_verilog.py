@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from vireo import liberty, verilog
+from vireo import liberty, schematic, verilog
 from test_liberty import BUFFER, result
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -103,7 +103,9 @@ def test_iverilog_compiles_the_model(tmp_path):
 
 
 def test_committed_model_comes_from_the_committed_library(tmp_path):
-    built = verilog.generate(ROOT / "lib" / "tt" / "vireo_mcml.lib", tmp_path, source="build/lib/tt/vireo_mcml.lib")
+    built = verilog.generate(ROOT / "lib" / "tt" / "vireo_mcml.lib", tmp_path, source="build/lib/tt/vireo_mcml.lib",
+                             plain=["vireo_mcml_rbias"])
+    assert [path.name for path in built] == [f"{CELL}.v"]
     assert built[0].read_text() == (ROOT / "verilog" / f"{CELL}.v").read_text()
 
 
@@ -152,3 +154,67 @@ def test_vvp_follows_the_input_after_each_edges_delay(tmp_path):
     ]
     after_start = [change for change in changes if change[1] >= 1000]
     assert sorted(after_start) == sorted(expected)
+
+
+# cells with no logic
+
+@pytest.mark.parametrize("cell, header, inputs, outputs", [
+    ("vireo_mcml_term_1", "module vireo_mcml_term_1 (A, A_N, VBN, VBP);", ["A", "A_N", "VBN", "VBP"], []),
+    ("vireo_mcml_rbias", "module vireo_mcml_rbias (IREF, VBN, VBP);", ["IREF"], ["VBN", "VBP"]),
+])
+def test_cell_without_logic_has_its_ports_only(tmp_path, cell, header, inputs, outputs):
+    (path,) = verilog.generate_plain([cell], tmp_path)
+    lines = path.read_text().splitlines()
+    assert header in lines
+    assert [line.split()[1].rstrip(";") for line in lines if line.startswith("  input ")] == inputs
+    assert [line.split()[1].rstrip(";") for line in lines if line.startswith("  output ")] == outputs
+    assert not any(word in path.read_text() for word in ("assign", "specify", "VDD", "VSS"))
+
+
+@pytest.mark.parametrize("cell", ["vireo_mcml_term_1", "vireo_mcml_rbias"])
+def test_cell_without_logic_keeps_the_schematic_port_order(tmp_path, cell):
+    ports = schematic.read(ROOT / "cells" / f"{cell}.spice", cell).ports
+    signals = [port for port in ports if port not in ("VDD", "VSS")]
+    (path,) = verilog.generate_plain([cell], tmp_path)
+    assert f"module {cell} ({', '.join(signals)});" in path.read_text()
+
+
+@pytest.mark.parametrize("cell", ["vireo_mcml_term_1", "vireo_mcml_rbias"])
+def test_committed_model_without_logic_is_the_generated_one(tmp_path, cell):
+    (path,) = verilog.generate_plain([cell], tmp_path)
+    assert path.read_text() == (ROOT / "verilog" / f"{cell}.v").read_text()
+
+
+def test_main_writes_cells_without_logic(tmp_path, capsys):
+    lib = write_library(tmp_path)
+    assert verilog.main(["--lib", str(lib), "--out", str(tmp_path / "v"), "--fill", "vireo_fill_1",
+                         "--no-logic", "vireo_mcml_term_1", "vireo_mcml_rbias"]) == 0
+    written = sorted(path.name for path in (tmp_path / "v").iterdir())
+    assert written == ["vireo_fill_1.v", f"{CELL}.v", "vireo_mcml_rbias.v", "vireo_mcml_term_1.v"]
+
+
+def test_unknown_cell_without_logic_fails(tmp_path, capsys):
+    with pytest.raises(verilog.VerilogError, match="vireo_nothing_1: no port table"):
+        verilog.generate_plain(["vireo_nothing_1"], tmp_path)
+    assert verilog.main(["--lib", str(write_library(tmp_path)), "--out", str(tmp_path / "v"),
+                         "--no-logic", "vireo_nothing_1"]) == 1
+    assert "vireo_nothing_1" in capsys.readouterr().err
+    assert not (tmp_path / "v" / "vireo_nothing_1.v").exists()
+
+
+def test_iverilog_compiles_the_cells_without_logic(tmp_path):
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not on PATH"
+    models = verilog.generate_plain(["vireo_mcml_term_1", "vireo_mcml_rbias"], tmp_path)
+    bench = tmp_path / "bench.v"
+    bench.write_text("""module bench;
+  reg a = 0;
+  wire vbn, vbp;
+  vireo_mcml_rbias bias (.IREF(1'b0), .VBN(vbn), .VBP(vbp));
+  vireo_mcml_term_1 term (.A(a), .A_N(~a), .VBN(vbn), .VBP(vbp));
+endmodule
+""")
+    done = subprocess.run([iverilog, "-g2005", "-o", str(tmp_path / "bench.vvp"), str(bench), *map(str, models)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stderr == ""

@@ -15,10 +15,10 @@ module vireo_mcml_buf_1 (A, A_N, X, X_N, VBN, VBP);
   assign X_N = ~A;
 
   specify
-    (A => X) = (82.91, 51.94);
-    (A_N => X) = (82.91, 51.94);
-    (A => X_N) = (82.91, 51.94);
-    (A_N => X_N) = (82.91, 51.94);
+    (A => X) = (82.59, 51.61);
+    (A_N => X) = (82.59, 51.61);
+    (A => X_N) = (82.59, 51.61);
+    (A_N => X_N) = (82.59, 51.61);
   endspecify
 endmodule
 `endcelldefine

@@ -20,11 +20,11 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = "signoff/vireo.limits.toml"
 LIBRARY = "vireo_mcml"
 
-# VBN and VBP come from this stand-in, on a supply of its own (VDDB), until
-# vireo_mcml_rbias exists; the cell's supply current then leaves the bias out.
-BIAS_STANDIN = "benches/bias_standin.spice"
-BIAS_SUBCIRCUIT = "vireo_bias_standin"
+# VBN and VBP come from the extracted replica bias on a supply of its own (VDDB), so
+# that the cell's supply current leaves the bias out.
+BIAS_CELL = "vireo_mcml_rbias"
 BIAS_PINS = ("VBN", "VBP")
+IREF = "20u"
 
 # signal levels
 LEAST_SWING = 0.30
@@ -207,6 +207,10 @@ def check_ports(cell, netlist, corner):
                                 f"the decks wire {' '.join(cell.ports)}")
 
 
+def bias_netlist(corner, root=ROOT):
+    return Path(root) / "build" / "extracted" / f"{BIAS_CELL}.spice"
+
+
 def kit_spiceinit(cell, corner):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -288,14 +292,16 @@ def header(cell, corner, family, nodeset=None):
     lines = [
         f"* {cell.name} at {corner.name}, {family}: written by vireo.characterise",
         f".lib cornerMOSlv.lib {corner.models}",
+        ".lib cornerRES.lib res_typ",
         f".include {cell.name}.spice",
-        f".include {Path(BIAS_STANDIN).name}",
+        f".include {BIAS_CELL}.spice",
         f".option seed={SEED} method=gear reltol=1e-4",
         f".temp {corner.temp:g}",
         f"VDD VDD 0 {corner.vdd:g}",
         "VSS VSS 0 0",
         f"VDDB VDDB 0 {corner.vdd:g}",
-        f"XBIAS VBN VBP VDDB VSS {BIAS_SUBCIRCUIT}",
+        f"IIREF VDDB IREF {IREF}",
+        f"XBIAS IREF VBN VBP VDDB VSS {BIAS_CELL}",
     ]
     if nodeset:
         lines.append(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodeset.items()))
@@ -303,22 +309,30 @@ def header(cell, corner, family, nodeset=None):
 
 
 def bias_deck(corner):
-    """The stand-in's operating point, whose VBN and VBP seed every deck of the corner."""
+    """The bias cell's operating point, whose VBN and VBP seed every deck of the corner."""
     lines = [
-        f"* {BIAS_SUBCIRCUIT} at {corner.name}, operating point: written by vireo.characterise",
+        f"* {BIAS_CELL} at {corner.name}, operating point: written by vireo.characterise",
         f".lib cornerMOSlv.lib {corner.models}",
-        f".include {Path(BIAS_STANDIN).name}",
+        ".lib cornerRES.lib res_typ",
+        f".include {BIAS_CELL}.spice",
         f".option seed={SEED}",
         f".temp {corner.temp:g}",
         f"VDDB VDDB 0 {corner.vdd:g}",
         "VSS VSS 0 0",
-        f"XBIAS VBN VBP VDDB VSS {BIAS_SUBCIRCUIT}",
+        f"IIREF VDDB IREF {IREF}",
+        "IPROBE 0 IREF dc 0 ac 1",
+        f"XBIAS IREF VBN VBP VDDB VSS {BIAS_CELL}",
         ".control",
         "set num_threads=1",
         "op",
         *(f"let {name.lower()} = v({name.lower()})" for name in BIAS_PINS),
         f"echo \"nodeset {corner.name}\"",
         *(f"print {name.lower()}" for name in BIAS_PINS),
+        f"echo \"{CLOSE}\"",
+        f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+        f"let iref = imag(1 / v(iref)) / (2 * pi * {CAP_PROBE_HZ:g}) * 1e15",
+        "echo \"bias IREF\"",
+        "print iref",
         f"echo \"{CLOSE}\"",
         f"echo \"{END}\"",
         "quit",
@@ -500,7 +514,7 @@ def static_deck(cell, corner, nodeset=None):
             "destroy all",
         ]
 
-    # bias pins, small signal with the stand-in holding the operating point
+    # bias pins, small signal with the bias cell holding the operating point
     lines += [hold(pin, levels.low), hold(complement, corner.vdd)]
     for name in cell.bias:
         probe = f"vprobe_{name.lower()}"
@@ -598,6 +612,7 @@ class Run:
     cell: str
     corner: str
     netlist: Path | None = None
+    bias: Path | None = None
 
 
 def run_deck(run, seconds=DECK_SECONDS):
@@ -607,9 +622,12 @@ def run_deck(run, seconds=DECK_SECONDS):
         shutil.rmtree(run.folder)
     run.folder.mkdir(parents=True)
     shutil.copy(spiceinit, run.folder / ".spiceinit")
+    bias = Path(run.bias) if run.bias is not None else bias_netlist(run.corner)
+    if not bias.is_file():
+        raise CharacteriseError(f"{label}: no netlist of {BIAS_CELL} at {shown(bias)}")
     if run.netlist is not None:
         shutil.copy(run.netlist, run.folder / f"{run.cell}.spice")
-    shutil.copy(ROOT / BIAS_STANDIN, run.folder / Path(BIAS_STANDIN).name)
+    shutil.copy(bias, run.folder / f"{BIAS_CELL}.spice")
     (run.folder / "deck.sp").write_text(run.deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
     try:
@@ -653,17 +671,26 @@ class Edge:
 
 
 def bias_point(text, corner):
-    records = parse_output(text, BIAS_SUBCIRCUIT, corner.name, "operating point")
+    records = parse_output(text, BIAS_CELL, corner.name, "operating point")
     values = require(records, "nodeset", [corner.name], [name.lower() for name in BIAS_PINS],
-                     BIAS_SUBCIRCUIT, corner.name, "operating point")[corner.name]
+                     BIAS_CELL, corner.name, "operating point")[corner.name]
     nodeset = {}
     for name in BIAS_PINS:
         value = values[name.lower()]
         if not 0 < value < corner.vdd:
-            raise CharacteriseError(f"{where(BIAS_SUBCIRCUIT, corner.name)}: operating point: {name} is "
+            raise CharacteriseError(f"{where(BIAS_CELL, corner.name)}: operating point: {name} is "
                                     f"{value:g} V, outside the rails")
         nodeset[name] = value
     return nodeset
+
+
+def bias_input(text, corner):
+    """The reference input's capacitance in fF, from the same operating point."""
+    records = parse_output(text, BIAS_CELL, corner.name, "operating point")
+    value = require(records, "bias", ["IREF"], ["iref"], BIAS_CELL, corner.name, "operating point")["IREF"]["iref"]
+    if not value > 0:
+        raise CharacteriseError(f"{where(BIAS_CELL, corner.name)}: operating point: IREF reads {value:g} fF")
+    return {"IREF": value}
 
 
 def read_levels(records, nodes, cell, corner, family):
@@ -826,7 +853,7 @@ class Job:
     label: str
 
 
-def characterise_cells(jobs, workers=None, runs_root=None, window=SHORT, static=True):
+def characterise_cells(jobs, workers=None, runs_root=None, window=SHORT, static=True, bias=None):
     """Results of every job from one queue of runs on every worker.
 
     One operating point of the bias a corner goes first, since its VBN and VBP seed every deck
@@ -841,10 +868,14 @@ def characterise_cells(jobs, workers=None, runs_root=None, window=SHORT, static=
 
     # bias operating points
     corners = list(dict.fromkeys(job.corner for job in jobs))
-    bias_runs = [Run("operating point", bias_deck(corner), folder / corner.name / "bias", BIAS_SUBCIRCUIT,
-                     corner.name) for corner in corners]
-    nodesets = {corner.name: bias_point(text, corner)
-                for corner, text in zip(corners, run_all(bias_runs, workers))}
+    bias_runs = [Run("operating point", bias_deck(corner), folder / corner.name / "bias", BIAS_CELL,
+                     corner.name, bias=bias) for corner in corners]
+    bias_texts = dict(zip(corners, run_all(bias_runs, workers)))
+    nodesets = {corner.name: bias_point(text, corner) for corner, text in bias_texts.items()}
+    bias_label = Path(bias).name if bias is not None else f"build/extracted/{BIAS_CELL}.spice"
+    bias_results = [{"kind": "bias", "name": BIAS_CELL, "corner": corner, "inputs": ("IREF",),
+                     "outputs": BIAS_PINS, "capacitance": bias_input(text, corner), "netlist": bias_label}
+                    for corner, text in bias_texts.items()]
 
     # every deck
     timing, fixed, names = [], [], {}
@@ -855,10 +886,10 @@ def characterise_cells(jobs, workers=None, runs_root=None, window=SHORT, static=
             edge = "rise" if rising else "fall"
             deck, names[cell.name, corner.name, rising] = timing_deck(cell, corner, rising, nodesets[corner.name],
                                                                       window)
-            timing.append(Run(f"{cell.pin} {edge}", deck, place / edge, cell.name, corner.name, job.netlist))
+            timing.append(Run(f"{cell.pin} {edge}", deck, place / edge, cell.name, corner.name, job.netlist, bias))
         if static:
             fixed.append(Run("static", static_deck(cell, corner, nodesets[corner.name]), place / "static",
-                             cell.name, corner.name, job.netlist))
+                             cell.name, corner.name, job.netlist, bias))
     runs = timing + fixed
     outputs = {(run.cell, run.corner, run.family): text for run, text in zip(runs, run_all(runs, workers))}
 
@@ -879,11 +910,11 @@ def characterise_cells(jobs, workers=None, runs_root=None, window=SHORT, static=
             leakage, capacitance = statics(cell, corner, records)
             result.update(leakage=leakage, cell_leakage=largest(list(leakage.values())), capacitance=capacitance)
         results.append(result)
-    return results
+    return results + bias_results
 
 
 def characterise(cell_name, corner_name, netlist, kit=KIT, workers=None, runs_root=None, netlist_label=None,
-                 window=SHORT):
+                 window=SHORT, bias=None):
     if cell_name not in CELLS:
         raise CharacteriseError(f"{where(cell_name, corner_name)}: not a cell of {LIBRARY}")
     if corner_name not in CORNERS:
@@ -891,7 +922,7 @@ def characterise(cell_name, corner_name, netlist, kit=KIT, workers=None, runs_ro
     check_kit(kit, cell_name, corner_name)
     netlist = Path(netlist)
     job = Job(CELLS[cell_name], CORNERS[corner_name], netlist, netlist_label or netlist.name)
-    return characterise_cells([job], workers, runs_root, window)[0]
+    return characterise_cells([job], workers, runs_root, window, bias=bias)[0]
 
 
 def children_cpu():
@@ -907,6 +938,7 @@ def main(argv=None):
     parser.add_argument("--kit", default=KIT)
     parser.add_argument("--workers", type=int, default=cores())
     parser.add_argument("--netlist", help="characterise this netlist instead of the extracted one (one cell)")
+    parser.add_argument("--bias", type=Path, help=f"netlist of {BIAS_CELL}; default: the extracted one")
     parser.add_argument("--reference", action="store_true",
                         help="the settled reference: a 1 ps step and a 6 ns window at every point")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "characterise",
@@ -932,16 +964,17 @@ def main(argv=None):
                     netlist = extracted_netlist(name, corner_name)
                     label = f"build/extracted/{name}.spice"
                 jobs.append(Job(CELLS[name], CORNERS[corner_name], netlist, label))
-        areas = {name: area(name) for name in args.cells}
+        areas = {name: area(name) for name in [*args.cells, BIAS_CELL]}
 
         start, cpu = time.monotonic(), children_cpu()
-        results = characterise_cells(jobs, args.workers, args.runs, REFERENCE if args.reference else SHORT)
+        results = characterise_cells(jobs, args.workers, args.runs, REFERENCE if args.reference else SHORT,
+                                     bias=args.bias)
         print(f"{len(args.cells)} cell(s) at {', '.join(args.corner)}: {time.monotonic() - start:.1f} s, "
               f"ngspice CPU {children_cpu() - cpu:.1f} s on {args.workers} worker(s)")
 
         written = []
         for corner_name in args.corner:
-            at_corner = [dict(result, area=areas[result["cell"].name]) for result in results
+            at_corner = [dict(result, area=areas[result.get("name") or result["cell"].name]) for result in results
                          if result["corner"].name == corner_name]
             out = Path(args.out.format(corner=corner_name))
             out.parent.mkdir(parents=True, exist_ok=True)

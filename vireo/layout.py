@@ -2,12 +2,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from vireo import fill, frame, mcml_buf, schematic, tech
+from vireo import fill, frame, mcml_buf, mcml_term, rbias, schematic, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
 GENERATORS = {
     mcml_buf.CELL: mcml_buf.draw,
+    mcml_term.CELL: mcml_term.draw,
+    rbias.CELL: rbias.draw,
     **{cell: fill.draw for cell in fill.SITES},
 }
 

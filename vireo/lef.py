@@ -20,6 +20,21 @@ PORTS = {
         "VDD": ("INOUT", "POWER"),
         "VSS": ("INOUT", "GROUND"),
     },
+    "vireo_mcml_term_1": {
+        "A": ("INPUT", "SIGNAL"),
+        "A_N": ("INPUT", "SIGNAL"),
+        "VBN": ("INPUT", "ANALOG"),
+        "VBP": ("INPUT", "ANALOG"),
+        "VDD": ("INOUT", "POWER"),
+        "VSS": ("INOUT", "GROUND"),
+    },
+    "vireo_mcml_rbias": {
+        "IREF": ("INPUT", "ANALOG"),
+        "VBN": ("OUTPUT", "ANALOG"),
+        "VBP": ("OUTPUT", "ANALOG"),
+        "VDD": ("INOUT", "POWER"),
+        "VSS": ("INOUT", "GROUND"),
+    },
     **{cell: {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")} for cell in fill.SITES},
 }
 

@@ -53,8 +53,12 @@ def library(results, name):
     corner = results[0]["corner"]
     if any(r["corner"] != corner for r in results):
         raise LibertyError(f"{name}: one library holds one corner")
+    timed = [result for result in results if result.get("kind") != "bias"]
     for result in results:
-        check_result(result)
+        if result in timed:
+            check_result(result)
+        else:
+            check_bias(result)
     condition = condition_name(corner)
     delay_pct = number(100 * DELAY_SHARE)
     low_pct = number(100 * SLEW_LOWER)
@@ -89,7 +93,7 @@ def library(results, name):
         f"  slew_upper_threshold_pct_fall : {high_pct};",
         "  slew_derate_from_library : 1;",
     ]
-    for result in results:
+    for result in timed:
         cell = result["cell"]
         lines += [
             f"  lu_table_template ({cell.name}_timing) {{",
@@ -106,7 +110,7 @@ def library(results, name):
             "  }",
         ]
     for result in results:
-        lines += cell_group(result)
+        lines += cell_group(result) if result in timed else bias_group(result)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -137,6 +141,57 @@ def check_result(result):
         raise LibertyError(f"{cell.name} at {corner.name}: no area")
 
 
+SUPPLY_PINS = [
+    "    pg_pin (VDD) {",
+    "      voltage_name : VDD;",
+    "      pg_type : primary_power;",
+    "    }",
+    "    pg_pin (VSS) {",
+    "      voltage_name : VSS;",
+    "      pg_type : primary_ground;",
+    "    }",
+]
+
+
+def check_bias(result):
+    name, corner = result["name"], result["corner"]
+    for pin in result["inputs"]:
+        value = result["capacitance"].get(pin)
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise LibertyError(f"{name} at {corner.name}: no capacitance for {pin}")
+    if not result.get("area", 0) > 0:
+        raise LibertyError(f"{name} at {corner.name}: no area")
+
+
+def bias_group(result):
+    """A bias cell: area, pins and the reference input's capacitance, no function and no arcs."""
+    lines = [
+        f"  cell ({result['name']}) {{",
+        f"    area : {number(result['area'])};",
+        "    dont_use : true;",
+        *SUPPLY_PINS,
+    ]
+    for pin in result["inputs"]:
+        lines += [
+            f"    pin ({pin}) {{",
+            "      direction : input;",
+            "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;",
+            f"      capacitance : {number(result['capacitance'][pin])};",
+            "    }",
+        ]
+    for pin in result["outputs"]:
+        lines += [
+            f"    pin ({pin}) {{",
+            "      direction : output;",
+            "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;",
+            "    }",
+        ]
+    lines.append("  }")
+    return lines
+
+
 def cell_group(result):
     cell = result["cell"]
     leakage = result["leakage"]
@@ -150,16 +205,7 @@ def cell_group(result):
                   f'      when : "{state_condition(label)}";',
                   f"      value : {number(value)};",
                   "    }"]
-    lines += [
-        "    pg_pin (VDD) {",
-        "      voltage_name : VDD;",
-        "      pg_type : primary_power;",
-        "    }",
-        "    pg_pin (VSS) {",
-        "      voltage_name : VSS;",
-        "      pg_type : primary_ground;",
-        "    }",
-    ]
+    lines += SUPPLY_PINS
     for name in (cell.pin, cell.complement) + tuple(cell.bias):
         capacitance = result["capacitance"][name]
         lines += [

@@ -68,26 +68,26 @@ def find(cell, devices, what, **terminals):
     return found[0]
 
 
-def read_sizes(path, cell=CELL):
+def read_sizes(path, cell=CELL, ports=PORTS, sides=SIDES):
     try:
         sub = schematic.read(path, cell)
     except schematic.SchematicError as error:
         raise LayoutError(str(error)) from error
-    if sub.ports != PORTS:
-        raise LayoutError(f"{cell}: ports are {' '.join(sub.ports)}, the layout draws {' '.join(PORTS)}")
+    if sub.ports != ports:
+        raise LayoutError(f"{cell}: ports are {' '.join(sub.ports)}, the layout draws {' '.join(ports)}")
     devices = list(sub.devices.values())
     nmos = [d for d in devices if d.model == "sg13_lv_nmos"]
     pmos = [d for d in devices if d.model == "sg13_lv_pmos"]
     if len(nmos) + len(pmos) != len(devices) or len(nmos) != 3 or len(pmos) != 2:
-        raise LayoutError(f"{cell}: the buffer is three sg13_lv_nmos and two sg13_lv_pmos, "
+        raise LayoutError(f"{cell}: the layout draws three sg13_lv_nmos and two sg13_lv_pmos, "
                           f"the schematic has {len(nmos)} and {len(pmos)} of {len(devices)} devices")
 
     tail = find(cell, nmos, "tail", g="VBN", s="VSS", b="VSS")
     tail_node = tail.terminal("d")
-    if tail_node in PORTS:
+    if tail_node in ports:
         raise LayoutError(f"{cell}: the tail drain is the port {tail_node}")
     loads, pairs = [], []
-    for net_in, net_out in SIDES:
+    for net_in, net_out in sides:
         pairs.append(find(cell, nmos, "input device", d=net_out, g=net_in, s=tail_node, b="VSS"))
         loads.append(find(cell, pmos, "load", d=net_out, g="VBP", s="VDD", b="VDD"))
 
@@ -115,7 +115,7 @@ def contact_column(x, bottom, count, rules):
     return [(x - half, bottom + i * pitch, x + half, bottom + i * pitch + rules.cont_size) for i in range(count)]
 
 
-def plan(sizes, frame):
+def plan(sizes, frame, cell=CELL):
     """Boxes of the lower half, with the Metal2 joints and the pin boxes of its input and output."""
     r = frame.rules
     b = frame.bands
@@ -127,7 +127,7 @@ def plan(sizes, frame):
         shapes.append((layer, tuple(snap(v) for v in box)))
 
     def fail(text):
-        raise LayoutError(f"{CELL}: {text}")
+        raise LayoutError(f"{cell}: {text}")
 
     # sizes the frame and the contacts allow
     smallest = cont + 2 * r.cont_activ_enclosure
@@ -279,15 +279,18 @@ def plan(sizes, frame):
     return shapes, joints, pins, track
 
 
-def draw(schematic_path, kit=tech.KIT, cell=CELL):
-    sizes = read_sizes(schematic_path, cell)
+def draw(schematic_path, kit=tech.KIT, cell=CELL, ports=PORTS, sides=SIDES, output_pins=True):
+    """The cell on the buffer's plan; without output pins the output bars stay unlabelled inner wires."""
+    sizes = read_sizes(schematic_path, cell, ports, sides)
     frame = fr.Frame(SITES, bias=True, kit=kit)
     canvas = fr.Canvas(cell, kit)
     frame.draw(canvas)
     r = frame.rules
-    shapes, joints, pins, track = plan(sizes, frame)
+    shapes, joints, pins, track = plan(sizes, frame, cell)
+    if not output_pins:
+        del pins["out"]
 
-    for upper, (net_in, net_out) in zip((False, True), SIDES):
+    for upper, (net_in, net_out) in zip((False, True), sides):
         half = fr.Half(canvas, upper)
         names = {"in": net_in, "out": net_out}
         for layer, box in shapes:

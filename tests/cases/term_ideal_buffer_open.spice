@@ -1,0 +1,12 @@
+* vireo_mcml_buf_1 with nothing on its inputs, and vireo_mcml_term_1 as ideal capacitors
+* The test's header sets ideal_buffer, ideal_a and ideal_a_n; ideal_buffer is unused.
+
+.subckt vireo_mcml_buf_1 A A_N X X_N VBN VBP VDD VSS
+RX VDD X 20k
+RXN VDD X_N 20k
+.ends vireo_mcml_buf_1
+
+.subckt vireo_mcml_term_1 A A_N VBN VBP VDD VSS
+CA A VSS {ideal_a}
+CAN A_N VSS {ideal_a_n}
+.ends vireo_mcml_term_1

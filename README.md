@@ -7,17 +7,18 @@ Vireo-tail is a current-mode cell library for IHP SG13G2 at 1.2 V on the thin-ox
 | Item | What it is |
 |---|---|
 | vireo_mcml_buf_1 | MCML buffer, X = A, with its tail and loads on the bias pins VBN and VBP |
+| vireo_mcml_term_1 | MCML termination, one buffer input on A and A_N with no outputs |
+| vireo_mcml_rbias | replica bias, which makes VBN and VBP on the cells' stripes from a reference current IREF |
 | vireo_fill_1, vireo_fill_2 | fill cells that carry the rails, the NWell band and the ties |
-| Liberty vireo_mcml | vireo_mcml_buf_1 at the corners tt, ss and ff |
-| vireo_demo | a lane of four vireo_mcml_buf_1 with fill, placed and routed by OpenROAD |
+| Liberty vireo_mcml | vireo_mcml_buf_1 at the corners tt, ss and ff, and vireo_mcml_rbias with its pins and no arcs |
+| vireo_demo | a lane of four vireo_mcml_buf_1 ended by vireo_mcml_term_1, with vireo_mcml_rbias and fill, placed and routed by OpenROAD |
 
-Each cell has its GDS, LEF and Verilog, and the buffer its extracted netlist. VBN and VBP come from a stand-in bias, benches/bias_standin.spice, in the characterisation and the benches until vireo_mcml_rbias exists. vireo_demo takes them on block pins.
+Each cell has its GDS, LEF and Verilog, and the MCML cells their extracted netlists. IREF is 20 uA nominal and comes from outside the block, on the block pin IREF in vireo_demo. The characterisation and every bench run the MCML cells on the extracted vireo_mcml_rbias, on a supply of its own.
 
 ## What is planned
 
 | Stage | Cells and work |
 |---|---|
-| next | replica bias vireo_mcml_rbias and termination load vireo_mcml_term_1 |
 | 3 | DyCML and STCML NAND2 (vireo_dycml_nand2_1, vireo_stcml_nand2_1) and the C1 study |
 | 4 | MCML latch vireo_mcml_dlat_1 |
 | 5 | vireo_mcml_xor2_1, vireo_mcml_mux2_1, the DCVS NAND2 vireo_dcvs_nand2_1 and the adder cells vireo_stcml_xor2_1 and vireo_stcml_a21o_1 |
