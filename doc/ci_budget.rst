@@ -29,7 +29,7 @@ CI runs ``.ci/run`` on a machine with two cores and must end within 60 minutes. 
    * - Kit reference check of the characteriser
      - 3 min
 
-The largest single simulation will be the adder bench, with about 530 devices, run once at each of the three corners. It does not exist yet, so we time a proxy of the same size, ``benches/ci_proxy.sp``: 106 vireo_mcml_buf_1 in a chain on the stand-in bias, driven by a 0.5 GHz differential clock, over 72 ns at a maximum time step of 1 ps. Every stage switches on every edge, so the proxy is a busy circuit for its size. We write the deck with ``python benches/ci_proxy.py --out benches/ci_proxy.sp`` and do not edit it by hand.
+The largest single simulation will be the adder bench, with about 530 devices, run once at each of the three corners. It does not exist yet, so we time a proxy of the same size, ``benches/ci_proxy.sp``: 106 vireo_mcml_buf_1 in a chain on the bias, driven by a 0.5 GHz differential clock, over 72 ns at a maximum time step of 1 ps. Every stage switches on every edge, so the proxy is a busy circuit for its size. We write the deck with ``python benches/ci_proxy.py --out benches/ci_proxy.sp`` and do not edit it by hand. The times below were taken when the proxy ran on the stand-in bias, kit devices around an ideal amplifier; it now runs on vireo_mcml_rbias, about 22 devices more, and has not been timed again.
 
 Measurements
 ------------

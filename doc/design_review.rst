@@ -30,8 +30,8 @@ The design review of the architecture found eleven cases, R1 to R11. This table 
    * - R4
      - A five-transistor replica OTA with an NMOS pair at 0.8 V cannot pull VBP below about 0.4 V, so the replica swing ends 17 to 34 % high.
      - high
-     - The OTA compares divided-down nodes on a PMOS pair, or has two stages, so that VBP reaches 0.052 V, its least for the resized buffer, at ss and 125 C (doc/replica_bias.rst). Until vireo_mcml_rbias exists the MCML cells run on a stand-in replica with an ideal amplifier, listed in signoff/pending.
-     - Stage 2: rows rbias_swing and rbias_pm, and mcml_swing on the real bias.
+     - vireo_mcml_rbias has two stages, an NMOS pair on a PMOS mirror ahead of a PMOS output stage with an NMOS sink, so that VBP reaches 0.051 V at ss and 125 C (doc/replica_bias.rst).
+     - Rows rbias_swing, rbias_pm and rbias_start, and mcml_swing on the bias cell. In run H of doc/replica_bias.rst the swing error is at most 1.43 % and the phase margin at least 83.2 degrees at the nine points, and the least swing of the buffers is 0.357 V.
    * - R5
      - The first plan did not fit 60 minutes of CI on 2 cores.
      - high
@@ -61,12 +61,12 @@ The design review of the architecture found eleven cases, R1 to R11. This table 
      - Two-level MCML tails leave saturation at ss, 1.08 V and -40 C, and the swing drops to about 0.32 V.
      - medium
      - Tails are sized to stay saturated there, and logic levels are stated at the least guaranteed swing of 0.30 V. The buffer's levels in signoff/vireo.toml already use 0.30 V.
-     - Logic check at ss for the buffer now. Stages 4 and 5: the latch, XOR2 and MUX2 benches.
+     - Logic check at ss for the buffer, now on vireo_mcml_rbias, and mcml_tail_margin, whose least figure is 27.0 mV at ss and 125 C in run H of doc/replica_bias.rst. Stages 4 and 5: the latch, XOR2 and MUX2 benches.
    * - R11
      - Q7 as a lone NMOS, the keeper pair below threshold, the choice of CLKO, and the bias cell's current in the fixture's supply.
      - low
-     - Q7 is a transmission gate, the keeper is noted in the design, CLKO is chosen by simulation, and the bias sits on a supply of its own in every MCML fixture, the stand-in included.
-     - The fixture of vireo_mcml_buf_1 now. Stages 3 and 6: stcml_swing, cla_errors and the arcs leakage and energy comparisons.
+     - Q7 is a transmission gate, the keeper is noted in the design, CLKO is chosen by simulation, and vireo_mcml_rbias sits on a supply of its own, VDDB, in every MCML fixture, in the characteriser's decks and in the benches.
+     - The fixture of vireo_mcml_buf_1 and vireo.characterise, whose leakage and energy pass the arcs check on the bias cell. Stages 3 and 6: stcml_swing, cla_errors and the arcs leakage and energy comparisons.
 
 Second review of the plan
 -------------------------
@@ -204,18 +204,18 @@ The same review simulated the buffer's tail and mirror and a replica-bias amplif
    * - E2
      - The copy of the on-side device above the mirror's diode is in triode with 54 to 57 mV across it, so the diode's drain sits below VBN while the tails' drains sit 0.43 to 0.60 V up. At ff the tails carry 6.7 to 8.5 % more than IREF.
      - low
-     - doc/replica_bias.rst and the stand-in's comment say where the diode's drain sits. The row mcml_tail allows the difference, and vireo_mcml_rbias inherits the mirror.
+     - doc/replica_bias.rst and the bias cell's schematic say where the diode's drain sits. The row mcml_tail allows the difference, and vireo_mcml_rbias keeps the mirror.
      - Row mcml_tail at the nine points of ``signoff run``.
    * - E3
      - A five-transistor amplifier with an NMOS pair stalls at 0.10 to 0.12 V at ss where VBP must reach 0.052 V. A single-stage symmetrical amplifier reaches about 0.06 V, but with 12 dB of loop gain at ss and 125 C it leaves 8.8 % of swing error against the 10 % row.
      - high
      - vireo_mcml_rbias takes its gain from a stage ahead of the output stage, with 3 points of margin on rbias_swing at every point. The 40 uA rows stay listed until the loads come in segments.
-     - Stage 2: rows rbias_swing, rbias_pm and rbias_start at 10, 20 and 40 uA.
+     - Rows rbias_swing, rbias_pm and rbias_start at 20 uA, and the project rows rbias_swing_iref, rbias_pm_iref and rbias_start_iref at 10 and 40 uA. In run H of doc/replica_bias.rst the loop gain at ss and 125 C is 28.3 dB and the swing error 0.32 %, and the largest error at 20 uA is 1.43 %, 8.6 points inside the row. At 10 uA the error is at most 0.81 %. At 40 uA at ss and at tt from 27 C VBP reaches 0 V and the amplifier rails, listed in signoff/pending.
    * - T1
      - 13 of 35 planted bugs passed every test, among them swapped measure lines of the bench's second and third buffers, crossing levels taken from the wrong net in the chain deck, a rail moving the wrong way, a loosened report reader, unswapped complement edges in the static states, and removed placement, routing and stream checks.
      - medium
      - A test that fails on each kind, in the file that tests that code.
-     - A new test for each kind in tests/test_mcml_buf_bench.py, tests/test_bias_standin.py, tests/test_chain.py, tests/test_characterise.py and tests/test_block.py. Each of the twelve kinds, applied to a copy of the tree that holds these tests, failed at least one of them. One form of the chain deck's crossing level passes the built tests, because at tt every net settles within about 0.5 mV of the input's levels, and only the deck's text catches it.
+     - A new test for each kind in tests/test_mcml_buf_bench.py, tests/test_bias_standin.py (removed with the stand-in), tests/test_chain.py, tests/test_characterise.py and tests/test_block.py. Each of the twelve kinds, applied to a copy of the tree that holds these tests, failed at least one of them. One form of the chain deck's crossing level passes the built tests, because at tt every net settles within about 0.5 mV of the input's levels, and only the deck's text catches it.
    * - F1
      - A latch's operating point in hold is not its stored state. A latch of the buffer's sizes in hold with D = 1 gives Q = D at tt and the opposite at ff, so a clock-to-Q arc taken from the operating point would exist at one corner only.
      - high
@@ -230,4 +230,4 @@ The same review simulated the buffer's tail and mirror and a replica-bias amplif
      - At ss and 125 C the device that pulls VBP to 52 mV has an intrinsic gain of at most 2.5, and a cascode halves each device's VDS, so a cascoded output adds no gain.
      - medium
      - The cascode is dropped. The gain comes from a first stage, budgeted with the output stage counted at no more than 2.5.
-     - Stage 2: rbias_swing at ss and 125 C.
+     - rbias_swing at ss and 125 C. In run L of doc/replica_bias.rst the output stage gives 0.71 there and the first stage 17.2.

@@ -1,7 +1,7 @@
 Liberty of vireo_mcml
 =====================
 
-The Liberty files in lib/ describe the MCML cells at the three corners of the specification. They are written by ``python -m vireo.characterise`` from ngspice runs of the extracted cells, with VBN and VBP from the stand-in bias on a supply of its own, so supply current, leakage and energy leave the bias out. Every pin of a cell swings over about VDD/3 below VDD, and the file's thresholds are read as shares of that swing rather than of the rails. This page says what the thresholds mean, how a path through the cells is timed, and where the tables stop.
+The Liberty files in lib/ describe the MCML cells at the three corners of the specification. They are written by ``python -m vireo.characterise`` from ngspice runs of the extracted cells, with VBN and VBP from the extracted vireo_mcml_rbias on a supply of its own, so supply current, leakage and energy leave the bias out. The bias cell appears in the files too, with its area and pins, marked dont_use and without arcs. Every pin of a cell swings over about VDD/3 below VDD, and the file's thresholds are read as shares of that swing rather than of the rails. This page says what the thresholds mean, how a path through the cells is timed, and where the tables stop.
 
 Thresholds
 ----------
@@ -227,9 +227,9 @@ The slew axis reaches 700 ps. In the tables of commit ec9d632 the buffer's own f
 Paths
 -----
 
-signoff's arcs check simulates single arcs, so whole paths are tested here. tests/test_chain.py runs OpenSTA on a chain of three vireo_mcml_buf_1 with the built Liberty, 30 ps on A and A_N and 2 fF on X and X_N, and ngspice on the same chain of extracted cells on the stand-in bias, at tt, ss and ff, for both edges and through both rails. The ngspice side takes each net's levels from the operating points of the two input states, as the characteriser does. The path delays must agree within 10 % and the last stage's slew within 15 %, and a path that OpenSTA times negative or does not find fails. ``python -m vireo.chain --corner tt`` prints both sides stage by stage.
+signoff's arcs check simulates single arcs, so whole paths are tested here. tests/test_chain.py runs OpenSTA on a chain of three vireo_mcml_buf_1 with the built Liberty, 30 ps on A and A_N and 2 fF on X and X_N, and ngspice on the same chain of extracted cells on the extracted bias cell, at tt, ss and ff, for both edges and through both rails. The ngspice side takes each net's levels from the operating points of the two input states, as the characteriser does. The path delays must agree within 10 % and the last stage's slew within 15 %, and a path that OpenSTA times negative or does not find fails. ``python -m vireo.chain --corner tt`` prints both sides stage by stage.
 
-The table gives the worst errors of OpenSTA against ngspice that ``python -m vireo.chain --corner tt`` prints, and the same at ss and ff, on the build of commit ec9d632. The last row is the same run at ff with ``--liberty`` naming the committed ff Liberty of commit 807cf31, whose fixed window left the slow falls short.
+The table gives the worst errors of OpenSTA against ngspice that ``python -m vireo.chain --corner tt`` prints, and the same at ss and ff. The first three rows are on the build of commit cb805a3, with the bias cell, and the next three on the build of commit ec9d632, with the stand-in bias that came before it. The last row is the same run at ff with ``--liberty`` naming the committed ff Liberty of commit 807cf31, whose fixed window left the slow falls short.
 
 .. list-table::
    :header-rows: 1
@@ -240,16 +240,31 @@ The table gives the worst errors of OpenSTA against ngspice that ``python -m vir
      - Last rising slew
      - Last falling slew
    * - tt
+     - +8.8 %
+     - +7.7 %
+     - +13.6 %
+     - -11.5 %
+   * - ss
+     - +11.6 %
+     - +11.7 %
+     - +6.9 %
+     - -12.6 %
+   * - ff
+     - +6.6 %
+     - +9.3 %
+     - +23.4 %
+     - -9.4 %
+   * - tt, commit ec9d632
      - +9.1 %
      - +7.5 %
      - +14.2 %
      - -12.0 %
-   * - ss
+   * - ss, commit ec9d632
      - +11.7 %
      - +11.6 %
      - +6.1 %
      - -13.5 %
-   * - ff
+   * - ff, commit ec9d632
      - +7.1 %
      - +10.7 %
      - +23.1 %
@@ -306,4 +321,4 @@ We repeated the study on the resized buffer, on the tree of commit a3b0b01 with 
      - +14.5 %, +19.2 %
      - +17.5 %, +9.2 %
 
-Only 64 % with 25 and 75 % passes, by 0.2 and 0.1 points. The bias cell replaces the stand-in in the next issue and will move every figure here, so we keep 65 % and repeat the study on the real bias rather than move the thresholds for so thin a pass.
+Only 64 % with 25 and 75 % passes, by 0.2 and 0.1 points. These figures were taken on the stand-in bias that came before vireo_mcml_rbias, so we kept 65 % rather than move the thresholds for so thin a pass. The study has not been run again on the bias cell.

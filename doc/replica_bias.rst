@@ -1,7 +1,7 @@
 Replica bias and the buffer's sizes
 ===================================
 
-Every MCML cell takes its tail bias VBN and its load bias VBP from the replica bias. Until vireo_mcml_rbias exists, benches/bias_standin.spice stands in for it in the benches and the characterisation, with an ideal amplifier and ideal resistors around kit devices. This page sets down the replica that the stand-in now uses, the buffer sizes chosen on it, and the VBP range that the bias cell must cover. vireo_mcml_rbias takes the same replica and mirror.
+Every MCML cell takes its tail bias VBN and its load bias VBP from vireo_mcml_rbias, on Metal3 stripes that run through every MCML cell of a row. This page sets down the bias cell, its loop and what its bench measures, and then the buffer sizes, which were chosen on a stand-in of the bias before the cell existed. The stand-in had kit devices around an ideal amplifier, and it has been removed.
 
 Design
 ------
@@ -14,24 +14,134 @@ Design
      - Devices
      - Role
    * - Tail mirror
-     - IREF into XD (sg13_lv_nmos 2 x 0.75/0.5), under XDS (0.5/0.13, gate at VDD)
-     - Gives VBN. XDS is a copy of the on-side input device, as the input pair sits above each cell's tail. It holds XD's drain near the tails' drains at ss only (see Tail current and headroom).
+     - IREF into XD (sg13_lv_nmos 2 x 0.75/0.5), under XDS (0.5/0.13, gate at VDD), and XF (0.3/1.2, gate at VDD) from IREF to VBN
+     - Gives VBN. XDS is a copy of the on-side input device, as the input pair sits above each cell's tail (see Tail current and headroom). XF carries no current and keeps the pin IREF apart from the stripe VBN.
    * - Reference
-     - three equal resistors from VDD to VSS
+     - nine equal rppd units, w 0.5 um and l 10 um, three to each leg from VDD to VSS
      - Gives the low level LOW at two thirds of VDD. Only the ratio matters, so the resistors' spread and IREF's tolerance do not reach the swing.
    * - Replica half-gate
-     - load 0.3/0.15 at VBP, on-side device 0.5/0.13 with its gate at VDD, off-side device 0.5/0.13 with its gate at LOW, tail 2 x 0.75/0.5 at VBN
+     - load XRL 0.3/0.15 at VBP, on-side device XRON 0.5/0.13 with its gate at VDD, off-side device XROFF 0.5/0.13 with its gate at LOW, tail XRT 2 x 0.75/0.5 at VBN
      - Its output REP is the low level of a cell whose input has switched. The off-side device takes its share of the tail, and the common source sits where the cells' does.
-   * - Amplifier
-     - ideal in the stand-in
-     - Drives VBP so that REP equals LOW.
+   * - First stage
+     - pair XA1 and XA2 0.3/0.5 on LOW and REP, PMOS mirror XA3 and XA4 1/3, tail XAT 0.3/5 at VBN
+     - Compares REP with LOW and carries the loop's gain.
+   * - Output stage
+     - XO, nine PMOS fingers of 1/0.5 from VDD with their gate at the first stage's output V1, and the sink XS, three fingers of 0.75/0.5 at VBN
+     - Drives VBP down to 0.05 V at ss.
+   * - Compensation
+     - XCC, twelve NMOS gates of 0.5/5 from V1 to CZ, and XRZ 0.3/1.2 with its gate at VDD from CZ to VBP
+     - Miller capacitor across the output stage, and the resistor that moves its zero into the left half-plane.
+
+The amplifier drives VBP so that REP equals LOW. A rise of REP raises XA2's current and lowers V1, so XO pulls VBP up and the replica's load passes less current, which lowers REP again. Because VBN comes from IREF directly and XAT and XS are mirrored from it, the loop has no state without current to start from.
+
+Loop gain
+---------
+
+The loop holds the swing to VDD/3 as well as its gain allows, and the gain is least at ss and 125 C, where VBP sits at 52 mV. There the output stage XO and XS passes only a few microamperes and XS is deep in triode, so V1 moves VBP by less than one volt per volt (finding F3 of the design review). The gain therefore comes from the first stage, whose PMOS mirror is 3 um long. The table splits the loop gain at 1 kHz into the first stage (REP to V1), the output stage (V1 to VBP) and the replica (VBP to REP), at 20 uA. It is run L below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - First stage
+     - Output stage
+     - Replica
+     - Loop gain (dB)
+   * - ss
+     - -40, 27, 125
+     - 24.0, 21.2, 17.2
+     - 1.25, 0.85, 0.71
+     - 3.74, 2.93, 2.13
+     - 41.0, 34.4, 28.3
+   * - tt
+     - -40, 27, 125
+     - 23.1, 19.5, 14.4
+     - 16.9, 14.2, 9.8
+     - 5.26, 4.19, 3.03
+     - 66.3, 61.3, 52.7
+   * - ff
+     - -40, 27, 125
+     - 22.7, 18.2, 12.0
+     - 21.6, 20.7, 19.8
+     - 7.23, 5.93, 4.39
+     - 71.0, 67.0, 60.4
+
+A single stage with the output stage's gain alone would leave the loop near 12 dB at ss and 125 C, as the review found for a symmetrical amplifier. With 28.3 dB the swing at that point is 0.32 % from VDD/3.
+
+XCC sets the dominant pole at V1 by Miller action across the output stage, and XRZ moves its zero into the left half-plane. The replica's gain is the hard part of the compensation. Where the replica's load nears saturation, at ff, at low temperature and most of all at 10 uA, the replica has a gain near 13 and a pole of its own at REP, and the loop crosses 0 dB ten times higher than at ss and 125 C. A smaller XCC or a faster first stage speeds the start at ss but leaves too little phase margin at 10 uA and -40 C, so XCC, XAT's length and XO's width are set between the two. REP's capacitance sets the replica's pole, so the placement keeps the replica and the amplifier together, and run H's extraction puts 0.9 fF of wiring on REP.
+
+Bench
+-----
+
+benches/mcml_rbias.sp puts 32 vireo_mcml_buf_1 on the stripes, with the bias cell at one end and 1.24 ohm of Metal3 between cells, and their inputs at VDD and VDD - VDD/3. It prints
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - What it is
+   * - swing_error_pct
+     - the nearest and the farthest cell's swing against VDD/3, as a magnitude in %, from an operating point
+   * - open_tail_na
+     - one cell's supply current with IREF open, from a second operating point
+   * - settle_ns
+     - the time from the start of a 100 ns ramp of VDD, IREF and the inputs until VBN and VBP stay within 1 % of their operating point, for each of the two
+   * - phase_margin_deg
+     - at each 0 dB crossing of the loop gain, from benches/mcml_rbias_loop.py
+   * - overshoot_pct
+     - REP's overshoot on a 2 mV step at the amplifier's input, loop closed, from the same script
+
+The loop script opens the loop at the gate of the amplifier's input device in a copy of the extracted netlist and injects a voltage in series and a current in shunt there, in two AC runs, which together give the loop gain with the gate's Miller load on REP counted (Middlebrook's double injection). A voltage injection alone leaves that load out and reads the margin too high. tests/test_mcml_rbias_bench.py compares the margin with the one that the step's overshoot implies for a two-pole loop, at ff, -40 C and 10 uA on the schematics.
+
+Results
+~~~~~~~
+
+Figures from run H, at 20 uA. The swing error is the same for the nearest and the farthest cell to 0.01 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Swing error (%)
+     - Phase margin (deg)
+     - Loop crossing (MHz)
+     - Settle, VBN and VBP (ns)
+     - Tail with IREF open (nA)
+   * - tt
+     - -40, 27, 125
+     - 0.34, 0.61, 1.43
+     - 83.2, 87.0, 91.5
+     - 21.6, 13.5, 6.9
+     - 190.5 and 224.2 at 27 C
+     - 0.20, 0.72, 16.4
+   * - ss
+     - -40, 27, 125
+     - 0.04, 0.11, 0.32
+     - 84.4, 88.0, 91.4
+     - 9.4, 4.6, 2.1
+     - 282.4 and 397.8 at 125 C
+     - 0.02, 0.10, 3.6
+   * - ff
+     - -40, 27, 125
+     - 0.34, 0.56, 1.17
+     - 86.1, 89.9, 94.7
+     - 28.7, 18.9, 10.6
+     - 154.9 and 167.1 at -40 C
+     - 1.4, 4.5, 63.9
+
+At 10 uA every swing error is at most 0.81 %, the least phase margin is 65.7 degrees at ss and -40 C, and the start takes at most 334.6 ns. At 40 uA the loads cannot carry the tail at ss and at tt from 27 C. VBP reaches 0 V, the amplifier rails and the swing error is 106 to 130 % at ss and 10.5 % at tt and 125 C, so these points stay in signoff/pending under the rbias and mcml rows with _iref. At 40 uA at ff and at tt and -40 C the error is at most 2.47 % and the margin at least 87.9 degrees.
+
+With IREF open, XD's gate has no current to hold it. VBN falls to 1.4 to 109 mV, least when hot, and each tail passes only leakage, at most 63.9 nA at ff and 125 C against the 100 nA of the project row rbias_open_tail. The bench prints VBN as open_vbn_mv.
 
 The cells' high level is VDD less what the off-side current drops across the other load, and their low level sits a few millivolts above REP, because their inputs swing a little less than the replica's. Both errors come from the pair's overdrive, so the swing falls a little short of VDD/3 where the pair switches least completely, at 125 C.
 
 Runs
 ----
 
-Every simulated figure on this page comes from one of the runs below, and one with no run named beside it comes from run A. The signoff commands ran from the project's root, held to two cores with ``taskset -c 2,3``. The plain ngspice runs used a copy of the folder that signoff wrote for the point, with the kit's ``.spiceinit`` beside ``run.sp``, ``PDK=ihp-sg13g2`` and one thread, and the lines given under the section that uses them in place of the deck's control section or its rate search.
+Every simulated figure on this page comes from one of the runs below. Runs A to G were taken on the stand-in bias, and a figure in the sections from Swing against VDD/3 on with no run named beside it comes from run A. Runs H and L are on vireo_mcml_rbias. The signoff commands ran from the project's root, held to two cores with ``taskset -c 2,3``. The plain ngspice runs used a copy of the folder that signoff wrote for the point, with the kit's ``.spiceinit`` beside ``run.sp``, ``PDK=ihp-sg13g2`` and one thread, and the lines given under the section that uses them in place of the deck's control section or its rate search.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +171,12 @@ Every simulated figure on this page comes from one of the runs below, and one wi
    * - G
      - ngspice on the deck that run A or F wrote at ss, 125 C and 20 uA, with one run at a 1 ns period in place of the rate search
      - as A or F
+   * - H
+     - ``signoff run signoff/vireo.toml``, whole, on the build that ``make`` wrote from the same tree
+     - cb805a3
+   * - L
+     - ngspice on the deck voltage.sp that run H's loop script wrote for each point at 20 uA, with ``print mag(v(xbias.v1)/v(xbias.rep_input))[0]`` and the same for V1 to VBP and VBP to REP in place of its ``wrdata`` line
+     - cb805a3
 
 Swing against VDD/3
 -------------------
