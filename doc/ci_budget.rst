@@ -77,7 +77,9 @@ The runs below used the tree of commit 1fb2f69, built by ``make`` in a clone of 
 A whole CI run
 --------------
 
-A clean clone of commit ec9d632 ran ``.ci/run`` held to two cores, with an empty HOME, as ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``. It ended with SIGNOFF OPEN, and its timed steps took 434 s in all. These are the step times it printed, against the budget lines they fall under. Characterisation of the three corners took 30 s, against 109 s in the run of commit 3d1835d and 168 s in the last clean-clone run of commit ed3cd27, before the settled levels and the one queue. The tests on the built views now also run the chain at ff, three entries against the settled reference and the input charge at tt and ff.
+A clean clone of commit 94650d2 ran ``.ci/run`` held to two cores, with an empty HOME, as ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run``. It ended with SIGNOFF OPEN, and its timed steps took 1252 s in all. These are the step times it printed, against the budget lines they fall under.
+
+Since the bias cell came in, every MCML deck carries vireo_mcml_rbias, about 40 devices and 170 wiring capacitors, where the stand-in had six devices and ideal parts. Characterisation of the three corners took 133 s, against 30 s in the clean-clone run of commit ec9d632. In signoff's run the spec and logic checks ran side by side for 827 s, over the 12-minute line of the spec rows. Summed over their runs, with two runs side by side, the mcml_buf bench took 840 s for 27 runs, the new mcml_rbias bench 1358 s for 36 runs and the mcml_term bench 176 s for 9 runs. The whole run still ends in 21 minutes, well inside the hour, but the spec line has no room left for the later benches.
 
 .. list-table::
    :header-rows: 1
@@ -87,25 +89,25 @@ A clean clone of commit ec9d632 ran ``.ci/run`` held to two cores, with an empty
      - Time
      - Budget line
    * - environment (venv and pinned packages)
-     - 77 s
+     - 66 s
      - Environment and pytest, 3 min
    * - pytest
-     - 30 s
+     - 80 s
      - Environment and pytest, 3 min
    * - GDS, LEF and extraction
-     - 28 s
+     - 40 s
      - GDS, LEF, extraction, 3 min
    * - characterisation, tt, ss and ff
-     - 30 s
+     - 133 s
      - Characterisation, 12 min
    * - pytest on the built views (chain, interpolation, settled reference and input charge tests)
-     - 42 s
+     - 100 s
      - Characterisation, 12 min
    * - place and route of vireo_demo
-     - 5 s
+     - 4 s
      - Block place and route, 4 min
-   * - signoff run (DRC 60 s, abutment 89 s, routed 69 s, logic 40 s, arcs 108 s, spec 220 s, checks side by side)
-     - 222 s
+   * - signoff run (DRC 57 s, abutment 56 s, routed 34 s, arcs 141 s, logic and spec 827 s, checks side by side)
+     - 829 s
      - the three signoff lines, 30 min
 
 Characterisation cost
@@ -144,7 +146,7 @@ None of our clocked cells exists yet, so ``python -m benches.cost_probe`` measur
 Projection of the planned library
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The projection below takes 9 ms a device a point, a preamble factor of 1.7 on every point of a clocked cell, constraint tables of 3 by 3 found by bisection of 8 steps, and 0.9 s a cell and corner for its static deck and the bias point. The factor of 1.7 lies near the top of the runs above, and 0.9 s is about the most that the static deck and the bias point took together. Device counts of the planned cells are our estimates from their circuits in the architecture, with the stand-in's six devices on every MCML deck. Tables are 10 slews by 6 loads. A point is one input edge of one side state, with every output of the cell measured in the same transient.
+The projection below takes 9 ms a device a point, a preamble factor of 1.7 on every point of a clocked cell, constraint tables of 3 by 3 found by bisection of 8 steps, and 0.9 s a cell and corner for its static deck and the bias point. The factor of 1.7 lies near the top of the runs above, and 0.9 s is about the most that the static deck and the bias point took together. Device counts of the planned cells are our estimates from their circuits in the architecture, with the stand-in's six devices on every MCML deck. The bias cell that replaced the stand-in brings about 40 devices to every deck, so the projection reads low for the MCML cells until it is taken again. Tables are 10 slews by 6 loads. A point is one input edge of one side state, with every output of the cell measured in the same transient.
 
 .. list-table::
    :header-rows: 1
@@ -243,4 +245,4 @@ At a 1 ps step the adder bench does not fit. One proxy run takes 23.3 minutes as
 
 The adder bench judges errors, the least swing, a delay limit of 1500 ps and a DC leakage, none of which needs a 1 ps step. On the proxy a 10 ps step moves the delay through 105 stages by 0.05 % and leaves the swing unchanged, in a seventh of the time. The adder bench is therefore to bound its step at 10 ps and its vector list at 72 ns. Its three corners then take about 6.5 minutes on two cores, and the mcml_buf bench adds 2 to 2.7 minutes for all its rows at three corners, which leaves about 3 minutes of the spec step's 12 for the later single-cell benches and the fault. That margin is thin, so each new bench states its run time when it is added.
 
-Alone on two cores, DRC of the three cells took 14 to 16 s, and the three runs of the kit's deck spent nearly half of their time outside their rule tables. The abutment pairs took 14 s. The routed check of vireo_demo, DRC and LVS of 20 cells, took 17 s, and its place and route about 3 s. In the whole CI run of commit ec9d632 above, with the checks side by side, DRC took 60 s, the abutment pairs 89 s and the routed check 69 s. The routed check and the place and route grow with the block, which will hold the adder and every other row cell.
+Alone on two cores, DRC of the three cells took 14 to 16 s, and the three runs of the kit's deck spent nearly half of their time outside their rule tables. The abutment pairs took 14 s. The routed check of vireo_demo, DRC and LVS of 20 cells, took 17 s, and its place and route about 3 s. In the whole CI run of commit ec9d632, with the checks side by side, DRC took 60 s, the abutment pairs 89 s and the routed check 69 s, and in that of commit 94650d2 above, with five cells and the bias cell in the block, 57 s, 56 s and 34 s. The routed check and the place and route grow with the block, which will hold the adder and every other row cell.

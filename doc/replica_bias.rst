@@ -69,7 +69,7 @@ The loop holds the swing to VDD/3 as well as its gain allows, and the gain is le
 
 A single stage with the output stage's gain alone would leave the loop near 12 dB at ss and 125 C, as the review found for a symmetrical amplifier. With 28.3 dB the swing at that point is 0.32 % from VDD/3.
 
-XCC sets the dominant pole at V1 by Miller action across the output stage, and XRZ moves its zero into the left half-plane. The replica's gain is the hard part of the compensation. Where the replica's load nears saturation, at ff, at low temperature and most of all at 10 uA, the replica has a gain near 13 and a pole of its own at REP, and the loop crosses 0 dB ten times higher than at ss and 125 C. A smaller XCC or a faster first stage speeds the start at ss but leaves too little phase margin at 10 uA and -40 C, so XCC, XAT's length and XO's width are set between the two. REP's capacitance sets the replica's pole, so the placement keeps the replica and the amplifier together, and run H's extraction puts 0.9 fF of wiring on REP.
+XCC sets the dominant pole at V1 by Miller action across the output stage, and XRZ moves its zero into the left half-plane. The architecture puts the dominant pole on VBP instead. With the first stage's gain of about 23 and the replica's 7 at ff and -40 C, and an output transconductance near 0.1 mS, a capacitor on VBP would need about 90 pF to bring the loop's crossing down to 30 MHz, a hand estimate from the gains of run L, so the cell takes Miller compensation through 30 um2 of gate, about 0.46 pF at the kit's 15.4 fF/um2. The replica's gain is the hard part of the compensation. Where the replica's load nears saturation, at ff, at low temperature and most of all at 10 uA, the replica has a gain near 13 and a pole of its own at REP, and the loop crosses 0 dB ten times higher than at ss and 125 C. A smaller XCC or a faster first stage speeds the start at ss but leaves too little phase margin at 10 uA and -40 C, so XCC, XAT's length and XO's width are set between the two. REP's capacitance sets the replica's pole, so the placement keeps the replica and the amplifier together, and run H's extraction puts 0.9 fF of wiring on REP.
 
 Bench
 -----
