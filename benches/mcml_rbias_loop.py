@@ -102,6 +102,8 @@ def read_columns(path, count):
 
 def loop_gain(voltage, current):
     """[frequency, magnitude, phase in degrees] from the two injections."""
+    if len(voltage) != len(current):
+        raise LoopError(f"the injections gave {len(voltage)} and {len(current)} points")
     rows = []
     unwrap = 0.0
     last = None

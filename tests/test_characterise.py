@@ -767,8 +767,12 @@ def test_bias_netlist_goes_in_under_the_cell_s_name(tmp_path):
     assert set(ch.bias_point(text, TT)) == {"VBN", "VBP"}
 
 
-def test_extracted_bias_is_the_default(tmp_path):
-    assert ch.bias_netlist("tt", root=tmp_path) == tmp_path / "build" / "extracted" / "vireo_mcml_rbias.spice"
+def test_extracted_bias_is_the_default(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch, "ROOT", tmp_path)
+    deck, _ = ch.timing_deck(one_point(), TT, True)
+    with pytest.raises(ch.CharacteriseError, match="vireo_mcml_rbias at tt: no extracted netlist at "
+                                                   "build/extracted/vireo_mcml_rbias.spice"):
+        run_one(tmp_path, "A rise", deck, bias=None)
 
 
 def test_missing_kit_fails(monkeypatch):
@@ -833,7 +837,7 @@ SETTLED = [("ff", "X", "fall", 10.0, 9.0), ("tt", "X", "rise", 700.0, 1.0), ("ss
 def test_built_entry_against_the_settled_reference(corner, output, edge, slew, load, tmp_path):
     built = accuracy.read_tables(ROOT / "build" / "lib" / corner / f"{ch.LIBRARY}.lib")
     settled = simulate_point(tmp_path, ch.extracted_netlist(CELL, corner), one_point(slew, load),
-                             ch.CORNERS[corner], ch.REFERENCE, ch.bias_netlist(corner))[output][edge]
+                             ch.CORNERS[corner], ch.REFERENCE, ch.extracted_netlist(ch.BIAS_CELL, corner))[output][edge]
     for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
         deviation = accuracy.Deviation((CELL, output, "A", kind, slew, load), built[CELL, output, "A", kind, slew, load],
                                        settled[key][0][0])

@@ -430,6 +430,7 @@ def test_loop_gain_that_never_falls_through_0_db(script):
 @pytest.mark.parametrize("name, change, message", [
     ("voltage", lambda text: text.replace("e+03", "e+O3", 1), "could not convert string to float"),
     ("current", lambda text: "".join(text.splitlines(keepends=True)[:9]), "current.data: 9 points"),
+    ("current", lambda text: "".join(text.splitlines(keepends=True)[:-1]), "the injections gave 281 and 280 points"),
     ("voltage", lambda text: text.replace("\n", " 1\n", 1), "voltage.data: a line of 13 numbers, not 12"),
     ("step", lambda text: "", "step.data: 0 points"),
     ("step", lambda text: text.replace("8.780000000e-01", "8.800000000e-01"), "REP moved 0.0000 mV on the step"),

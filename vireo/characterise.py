@@ -207,10 +207,6 @@ def check_ports(cell, netlist, corner):
                                 f"the decks wire {' '.join(cell.ports)}")
 
 
-def bias_netlist(corner, root=ROOT):
-    return Path(root) / "build" / "extracted" / f"{BIAS_CELL}.spice"
-
-
 def kit_spiceinit(cell, corner):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -622,7 +618,7 @@ def run_deck(run, seconds=DECK_SECONDS):
         shutil.rmtree(run.folder)
     run.folder.mkdir(parents=True)
     shutil.copy(spiceinit, run.folder / ".spiceinit")
-    bias = Path(run.bias) if run.bias is not None else bias_netlist(run.corner)
+    bias = Path(run.bias) if run.bias is not None else extracted_netlist(BIAS_CELL, run.corner, ROOT)
     if not bias.is_file():
         raise CharacteriseError(f"{label}: no netlist of {BIAS_CELL} at {shown(bias)}")
     if run.netlist is not None:
