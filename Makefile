@@ -80,8 +80,8 @@ test: env
 	rm -rf build/gds build/lef build/extracted build/lib build/verilog build/block build/chain
 	scripts/timed gds-lef-extraction $(MAKE) gds lef extracted
 	scripts/timed characterisation $(MAKE) lib verilog
-	scripts/timed pytest-built $(PYTHON) -m pytest -q -m built tests
 	$(MAKE) block
+	scripts/timed pytest-built $(PYTHON) -m pytest -q -m built tests
 	scripts/timed signoff-run signoff run $(CONFIG)
 
 signoff:

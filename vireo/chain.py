@@ -239,7 +239,6 @@ def deck(corner, rising):
     ]
 
     # Each net's thresholds come from its own settled levels.
-    names = []
     for net in nets():
         node = net.lower()
         lines += ch.own_thresholds(node, "rise" if moves_with_input(net) == rising else "fall")
@@ -249,9 +248,15 @@ def deck(corner, rising):
         f"alter @{sources[1]}[pwl] = [ {ch.pwl(complement)} ]",
         f"tran {STEP:g} {stop:.6g} 0 {STEP:g}",
     ]
-    for net in nets():
-        node = net.lower()
-        edge = "rise" if moves_with_input(net) == rising else "fall"
+    measures, names = crossings(label, [(net.lower(), "rise" if moves_with_input(net) == rising else "fall")
+                                        for net in nets()])
+    return "\n".join(lines + measures) + "\n", names
+
+
+def crossings(label, edges):
+    """Control lines that measure and print each node's delay-point crossing and slew on its edge, and their names."""
+    lines, names = [], []
+    for node, edge in edges:
         lines += [f"meas tran cross_{node} when v({node})=$middle_{node} {edge}=1", ch.slew_measure(node, edge)]
         names += [f"cross_{node}", f"slew_{node}"]
     lines += [
@@ -263,7 +268,7 @@ def deck(corner, rising):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", names
+    return lines, names
 
 
 def read_simulation(text, corner, rising, names):

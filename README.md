@@ -32,7 +32,7 @@ The rows under plan: in signoff/pending track each of these until it is built.
 | Command | What it does |
 |---|---|
 | `make` | Builds every cell's GDS, LEF, extracted netlist, Liberty at tt, ss and ff, and Verilog, and places and routes the block vireo_demo, into build/ |
-| `make test` | Runs pytest, rebuilds every view from source, runs the tests that need the built views (the chain, interpolation, settled reference and input charge tests) and runs `signoff run signoff/vireo.toml` whole |
+| `make test` | Runs pytest, rebuilds every view from source, runs the tests that need the built views (the chain, lane, interpolation, settled reference and input charge tests) and runs `signoff run signoff/vireo.toml` whole |
 
 Both set up the Python environment in .venv from requirements.txt on first use. `make views` copies a fresh build into the committed views (lef/, lib/, verilog/). CI runs `.ci/run`, which installs what it needs, calls `make test`, prints signoff/pending and the time each step took.
 
@@ -46,7 +46,7 @@ Both set up the Python environment in .venv from requirements.txt on first use. 
 | git | signoff, which reads the list of tracked files |
 | ngspice 45 with the kit's OSDI models | characterisation, benches and the tests that simulate |
 | OpenVAF (`openvaf`) | the square-law probe device that the mcml_buf bench's tests compile for their ideal cells |
-| OpenSTA (`sta`) | the path test that times a chain of buffers against ngspice |
+| OpenSTA (`sta`) | the path tests that time a chain of buffers and vireo_demo's lane against ngspice |
 | Icarus Verilog (`iverilog`, `vvp`) | tests of the Verilog views |
 | OpenROAD | place and route of vireo_demo (`make block`) and the block's tests |
 | KLayout, Magic and Netgen | run by signoff, and KLayout's Python module for the layout generators and the block's GDS |

@@ -33,5 +33,13 @@ The ngspice runs go through `vireo.characterise.run_deck`, which runs `ngspice -
 | chain_sta_startpoint_only.json | chain_sta_reduced_rise.json with only its startpoint label changed to A_N | added with this table | yes |
 | chain_sta_wrong_end.json | chain_sta_reduced_rise.json with the path ending at X_N | added with this table | yes |
 | chain_sta_wrong_start.json | chain_sta_reduced_rise.json with the path starting at A_N | added with this table | yes |
+| lane_ngspice_rise.txt | `vireo.lane.deck` of vireo_demo's lane for A rise at tt, on the extracted cells of the build of 45ad901 | added with vireo/lane.py | no |
+| lane_ngspice_failed_meas.txt | lane_ngspice_rise.txt with the cross_x lines replaced by ngspice's failure message | added with vireo/lane.py | yes |
+| lane_sta_black_box.txt | OpenSTA's output in `vireo.lane.run_sta` at tt on the Liberty of 45ad901, which has no vireo_mcml_term_1 | added with vireo/lane.py | no |
+| lane_sta_not_found.txt | lane_sta_black_box.txt cut after the warning's first sentence | added with vireo/lane.py | yes |
+| lane_sta_x_rise.json | X_rise.json of the same run | added with vireo/lane.py | no |
+| lane_sta_no_pins.json | lane_sta_x_rise.json with its lane_buf_4/A point taken out | added with vireo/lane.py | yes |
+| lane_sta_garbled.json | the first 40 lines of lane_sta_x_rise.json | added with vireo/lane.py | yes |
+| lane_sta_no_path.json | written for the test in the form of OpenSTA's report without a path | added with vireo/lane.py | written for the test |
 
 The commit is the last one that changed the file, from `git log --follow` and, for the empty file, `git log`. The ngspice files that were not edited were run again at commit 1fb2f69 on the extracted netlist of that commit's build. They gave the same figures, and only ngspice's "Reference value" progress lines differed. `run_sta` on the reduced library at 1fb2f69 wrote chain_sta_reduced_rise.json byte for byte, and chain_sta_no_path.json as its report for A_N fall and for A_N rise. A file edited from another one in this folder differs from it only in the lines named.
