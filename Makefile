@@ -1,6 +1,7 @@
 PYTHON := .venv/bin/python
 MCML_CELLS := vireo_mcml_buf_1 vireo_mcml_term_1 vireo_mcml_rbias
 TIMED_CELLS := vireo_mcml_buf_1
+LIBERTY_CELLS := $(TIMED_CELLS) vireo_mcml_term_1
 FILL_CELLS := vireo_fill_1 vireo_fill_2
 CELLS := $(MCML_CELLS) $(FILL_CELLS)
 CORNERS := tt ss ff
@@ -48,8 +49,8 @@ build/extracted/%.spice: build/gds/%.gds cells/%.spice
 
 # characterisation, every corner from one queue of runs
 lib: $(LIBERTY)
-$(addprefix build/%/,$(CORNERS:=/vireo_mcml.lib)): $(EXTRACTED) build/lef/vireo_mcml_buf_1.lef build/lef/vireo_mcml_rbias.lef signoff/vireo.limits.toml $(SOURCES) | env
-	$(PYTHON) -m vireo.characterise --corner $(CORNERS) --out 'build/$*/{corner}/vireo_mcml.lib' $(TIMED_CELLS)
+$(addprefix build/%/,$(CORNERS:=/vireo_mcml.lib)): $(EXTRACTED) $(MCML_CELLS:%=build/lef/%.lef) signoff/vireo.limits.toml $(SOURCES) | env
+	$(PYTHON) -m vireo.characterise --corner $(CORNERS) --out 'build/$*/{corner}/vireo_mcml.lib' $(LIBERTY_CELLS)
 
 # one run writes every model
 verilog: $(VERILOG)

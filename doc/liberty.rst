@@ -1,7 +1,7 @@
 Liberty of vireo_mcml
 =====================
 
-The Liberty files in lib/ describe the MCML cells at the three corners of the specification. They are written by ``python -m vireo.characterise`` from ngspice runs of the extracted cells, with VBN and VBP from the extracted vireo_mcml_rbias on a supply of its own, so supply current, leakage and energy leave the bias out. The bias cell appears in the files too, with its area and pins, marked dont_use and without arcs. Every pin of a cell swings over about VDD/3 below VDD, and the file's thresholds are read as shares of that swing rather than of the rails. This page says what the thresholds mean, how a path through the cells is timed, and where the tables stop.
+The Liberty files in lib/ hold three cells at each of the three corners of the specification. The buffer vireo_mcml_buf_1 has its arcs, leakage and pin capacitances. The termination vireo_mcml_term_1 has its area, leakage and the capacitance of A, A_N, VBN and VBP, and no arcs, since it has no outputs. The bias cell vireo_mcml_rbias has its area and pins, is marked dont_use and has no arcs. The files are written by ``python -m vireo.characterise`` from ngspice runs of the extracted cells, with VBN and VBP from the extracted vireo_mcml_rbias on a supply of its own, so supply current, leakage and energy leave the bias out. Every pin of a cell swings over about VDD/3 below VDD, and the file's thresholds are read as shares of that swing rather than of the rails. This page says what the thresholds mean, how a path through the cells is timed, and where the tables stop.
 
 Thresholds
 ----------
@@ -139,7 +139,7 @@ The window only has to hold the delay and slew points, since the levels do not c
 
 Energy needs the whole settling tail, which the window cuts. Each energy entry therefore adds the charge the supply has still to give after the window, each output's load times its distance from its settled level. In ``make lib`` on commit ec9d632 this term adds -0.58 fJ to the edge's -15.5 fJ at ff, 10 ps and 9 fF, the point with the longest tail. The comparison below holds every energy entry against the reference's 6 ns window.
 
-The static deck solves the leakage of each state, the charge into each input over its swing at the middle slew with a window of 1.5 ns plus the load term, which the Miller tail of the output needs, and the bias pins' capacitance from a small-signal probe.
+The static deck solves the leakage of each state, the charge into each input over its swing at the middle slew with a window of 1.5 ns plus the load term, which the Miller tail of the output needs, and the bias pins' capacitance from a small-signal probe. The termination has no outputs and so runs the static deck alone, at the buffer's middle slew, with nothing on its inner rails but their wiring.
 
 Accuracy against a settled reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

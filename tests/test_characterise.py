@@ -727,6 +727,32 @@ def test_bias_capacitance_against_hand_calculation(tmp_path):
         assert 0.7 < capacitance[name]["rise"] / hand[name] < 1.3, name
 
 
+def test_termination_is_measured_as_the_buffer_s_inputs(tmp_path):
+    """The termination runs the static deck alone, and its inputs read as the buffer's pair."""
+    term = ch.CELLS["vireo_mcml_term_1"]
+    assert ch.timed_edges(term) == () and ch.timed_edges(BUFFER) == (True, False)
+    deck = ch.static_deck(term, TT, NODESET)
+    assert "XDUT A A_N VBN_CELL VBP_CELL VDD VSS vireo_mcml_term_1" in deck
+    assert not re.search(r"^C", deck, re.M)
+    buffer_deck = ch.static_deck(BUFFER, TT, NODESET)
+    for rising in (True, False):
+        label = f"edge A {'rise' if rising else 'fall'}"
+        assert re.findall(r"alter @va\[pwl\].*", deck.split(label)[0])[-1] == \
+            re.findall(r"alter @va\[pwl\].*", buffer_deck.split(label)[0])[-1]
+
+    job = ch.Job(term, TT, ROOT / "cells" / f"{term.name}.spice", "schematic")
+    found = ch.characterise_cells([job], 2, tmp_path / "term", bias=BIAS_SCHEMATIC)[0]
+    assert found["tables"] == {}
+    assert [path.name for path in (tmp_path / "term" / "tt" / term.name).iterdir()] == ["static"]
+    text = run_one(tmp_path, "static", buffer_deck)
+    leakage, capacitance = ch.statics(BUFFER, TT, ch.parse_output(text, CELL, "tt", "static"))
+    for name in ("A", "A_N", "VBN", "VBP"):
+        for edge in ("rise", "fall"):
+            assert found["capacitance"][name][edge] == pytest.approx(capacitance[name][edge], rel=0.05), name
+    for state, value in leakage.items():
+        assert found["leakage"][state] == pytest.approx(value, rel=0.02)
+
+
 def test_stuck_output_fails_with_cell_and_corner(tmp_path):
     with pytest.raises(ch.CharacteriseError, match="vireo_mcml_buf_1 at tt: X rise: "
                                                    "settled low level 1.2000 V is above VDD - 0.30 V"):

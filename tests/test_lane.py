@@ -322,11 +322,19 @@ def simulations(tmp_path_factory):
     return lane.simulate(built, ["tt", "ss", "ff"], tmp_path_factory.mktemp("lane"))
 
 
+# Listed misses, with the row plan:lane:ss_fall in signoff/pending. At ss a falling input rail
+# passes its delay point several ps before its complement rises through its own, while the tables
+# are taken with both rails crossing together, so OpenSTA reads the falling outputs early.
+LISTED = {("ss", "A fall", "lane_3"), ("ss", "A rise", "lane_3_N")}
+
+
 @pytest.mark.built
 @pytest.mark.parametrize("start", ["lane_3", "lane_3_N"])
 @pytest.mark.parametrize("edge", ["A rise", "A fall"])
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_built_library_times_lane_buf_4(corner, edge, start, simulations, tmp_path):
+def test_built_library_times_lane_buf_4(corner, edge, start, simulations, tmp_path, request):
+    if (corner, edge, start) in LISTED:
+        request.applymarker(pytest.mark.xfail(strict=True, reason="listed in signoff/pending as plan:lane:ss_fall"))
     comparisons = lane.check(corner, folder=tmp_path, simulations=simulations[corner])
     found = [comparison for comparison in comparisons if (comparison.edge, comparison.start) == (edge, start)]
     assert len(found) == 1

@@ -11,6 +11,7 @@ from vireo.thresholds import DELAY_SHARE, SLEW_LOWER, SLEW_UPPER
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "vireo_mcml_buf_1"
 BUFFER = ch.CELLS[CELL]
+TERMINATION = "vireo_mcml_term_1"
 SIZE = f"{len(BUFFER.slews_ps)} by {len(BUFFER.loads_ff)}"
 
 
@@ -204,14 +205,19 @@ def test_committed_library_reads_back(corner):
     library = read(source)
     assert library["nom_voltage"] == pytest.approx(ch.CORNERS[corner].vdd)
     assert_thresholds(library)
-    cell = library.get_groups("cell")[0]
-    assert cell.args == [CELL]
+    cells = library.get_groups("cell")
+    assert [group.args[0] for group in cells] == [CELL, TERMINATION, "vireo_mcml_rbias"]
+    cell = cells[0]
     for output in ("X", "X_N"):
         timings = pin(cell, output).get_groups("timing")
         assert sorted(text(arc["related_pin"]) for arc in timings) == ["A", "A_N"]
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             assert timings[0].get_groups(kind)[0].get_array("values").shape == (len(BUFFER.slews_ps),
                                                                                 len(BUFFER.loads_ff))
+    term = cells[1]
+    assert sorted(group.args[0] for group in term.get_groups("pin")) == ["A", "A_N", "VBN", "VBP"]
+    for name in ("A", "A_N", "VBN", "VBP"):
+        assert pin(term, name)["capacitance"] > 0
 
 
 def test_input_slew_spans_the_same_share_as_an_output_slew():
@@ -258,3 +264,57 @@ def test_garbled_bias_result_fails(change, message):
     garbled = dict(bias_result(), **{change[0]: change[1]})
     with pytest.raises(liberty.LibertyError, match=f"vireo_mcml_rbias at tt: {message}"):
         liberty.library([result(), garbled], "vireo_mcml")
+
+
+# the termination
+
+def term_result(corner="tt"):
+    return {
+        "cell": ch.CELLS[TERMINATION],
+        "corner": ch.CORNERS[corner],
+        "tables": {},
+        "leakage": {"A=0 A_N=1": 24411.0, "A=1 A_N=0": 24418.0},
+        "cell_leakage": 24418.0,
+        "capacitance": {"A": {"rise": 1.19, "fall": 1.21}, "A_N": {"rise": 1.22, "fall": 1.18},
+                        "VBN": {"rise": 8.2, "fall": 8.2}, "VBP": {"rise": 3.1, "fall": 3.1}},
+        "netlist": f"build/extracted/{TERMINATION}.spice",
+        "area": 18.144,
+    }
+
+
+def test_termination_has_inputs_and_no_arcs():
+    library = read(liberty.library([result(), term_result(), bias_result()], "vireo_mcml"))
+    cells = {group.args[0]: group for group in library.get_groups("cell")}
+    assert list(cells) == [CELL, TERMINATION, "vireo_mcml_rbias"]
+    term = cells[TERMINATION]
+    assert term["area"] == pytest.approx(18.144)
+    assert term["dont_use"] is None
+    assert term["cell_leakage_power"] == pytest.approx(24418.0)
+    states = {text(group["when"]): group["value"] for group in term.get_groups("leakage_power")}
+    assert states == {"!A & A_N": pytest.approx(24411.0), "A & !A_N": pytest.approx(24418.0)}
+    assert sorted(group.args[0] for group in term.get_groups("pin")) == ["A", "A_N", "VBN", "VBP"]
+    for name, value in (("A", 1.2), ("A_N", 1.2), ("VBN", 8.2), ("VBP", 3.1)):
+        group = pin(term, name)
+        assert text(group["direction"]) == "input"
+        assert group["capacitance"] == pytest.approx(value)
+        assert not group.get_groups("timing") and not group.get_groups("internal_power")
+    assert pin(term, "A")["rise_capacitance"] == pytest.approx(1.19)
+    assert pin(term, "A_N")["fall_capacitance"] == pytest.approx(1.18)
+    assert pin(term, "A")["max_transition"] == pytest.approx(max(BUFFER.slews_ps))
+    assert pin(term, "VBN")["max_transition"] is None
+    templates = [group.args[0] for group in library.get_groups("lu_table_template")]
+    assert templates == [f"{CELL}_timing"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r["capacitance"].pop("A_N"), "no capacitance for A_N"),
+    (lambda r: r["capacitance"].pop("VBN"), "no capacitance for VBN"),
+    (lambda r: r["leakage"].clear(), "no leakage state"),
+    (lambda r: r.__setitem__("area", 0.0), "no area"),
+])
+def test_garbled_termination_result_fails(change, message):
+    garbled = copy.deepcopy(term_result())
+    change(garbled)
+    with pytest.raises(liberty.LibertyError) as error:
+        liberty.library([result(), garbled], "vireo_mcml")
+    assert str(error.value) == f"vireo_mcml_term_1 at tt: {message}"

@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
 
 from vireo import characterise as ch
 from vireo import schematic
@@ -111,8 +112,7 @@ def test_hand_figures_of_the_kit():
     assert total * 1e15 == pytest.approx(0.294 + 3 * 0.1605, abs=0.002)
 
 
-@pytest.mark.built
-def test_bench_agrees_with_the_hand_figure_at_tt(tmp_path):
+def extracted_hand_figure():
     device = input_device(schematic.read(ROOT / "cells" / f"{CELL}.spice", CELL))
     text = extracted_text(CELL)
 
@@ -122,9 +122,27 @@ def test_bench_agrees_with_the_hand_figure_at_tt(tmp_path):
     drain, pre_layout = line.group(1), int(line.group(2))
     wiring = wiring_on_a(text)
     assert drain in wiring, f"no extracted capacitance from A to the drain {drain}"
+    return hand_capacitance(device.params["w"], device.params["l"], pre_layout, wiring, drain)
 
-    hand, parts = hand_capacitance(device.params["w"], device.params["l"], pre_layout, wiring, drain)
+
+@pytest.mark.built
+def test_bench_agrees_with_the_hand_figure_at_tt(tmp_path):
+    hand, parts = extracted_hand_figure()
     bench = run_at_tt(tmp_path) * 1e-15
     print(f"hand {hand * 1e15:.3f} fF (channel {parts['channel'] * 1e15:.3f}, overlap 3 x "
           f"{parts['overlap'] * 1e15:.3f}, wiring {parts['wire'] * 1e15:.3f}), bench {bench * 1e15:.3f} fF")
     assert abs(bench - hand) <= TOLERANCE * hand
+
+
+@pytest.mark.built
+def test_liberty_agrees_with_the_hand_figure_at_tt():
+    path = ROOT / "build" / "lib" / "tt" / f"{ch.LIBRARY}.lib"
+    if not path.is_file():
+        pytest.fail(f"no Liberty at build/lib/tt/{ch.LIBRARY}.lib; run make lib first")
+    cells = [group for group in parse_liberty(path.read_text()).get_groups("cell") if group.args[0] == CELL]
+    assert len(cells) == 1, f"{CELL} is not in build/lib/tt/{ch.LIBRARY}.lib once"
+    hand, _ = extracted_hand_figure()
+    (pin,) = [group for group in cells[0].get_groups("pin") if group.args[0] == "A"]
+    for key in ("rise_capacitance", "fall_capacitance"):
+        value = pin[key] * 1e-15
+        assert abs(value - hand) <= TOLERANCE * hand, f"A {key} {value * 1e15:.3f} fF, hand {hand * 1e15:.3f} fF"

@@ -104,9 +104,15 @@ def test_iverilog_compiles_the_model(tmp_path):
 
 def test_committed_model_comes_from_the_committed_library(tmp_path):
     built = verilog.generate(ROOT / "lib" / "tt" / "vireo_mcml.lib", tmp_path, source="build/lib/tt/vireo_mcml.lib",
-                             plain=["vireo_mcml_rbias"])
+                             plain=["vireo_mcml_rbias", "vireo_mcml_term_1"])
     assert [path.name for path in built] == [f"{CELL}.v"]
     assert built[0].read_text() == (ROOT / "verilog" / f"{CELL}.v").read_text()
+
+
+def test_termination_left_to_the_timed_models_fails(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="vireo_mcml_term_1 at tt: vireo_mcml_term_1 has no outputs to "
+                                                   "time; write it as a cell with no logic"):
+        verilog.generate(ROOT / "lib" / "tt" / "vireo_mcml.lib", tmp_path, plain=["vireo_mcml_rbias"])
 
 
 BENCH = """`timescale 1ps/1ps

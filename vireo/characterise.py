@@ -101,7 +101,11 @@ class Cell:
     standard_load_ff: float
 
 
+SLEWS_PS = (10.0, 30.0, 50.0, 80.0, 120.0, 180.0, 270.0, 400.0, 550.0, 700.0)
+
 # The standard load is two buffer inputs of about 1.1 fF and 10 um of Metal2, about 4 fF.
+# The termination has no outputs, so it has no tables; its inputs are measured on the
+# buffer's slew axis.
 CELLS = {cell.name: cell for cell in (
     Cell(
         name="vireo_mcml_buf_1",
@@ -110,9 +114,20 @@ CELLS = {cell.name: cell for cell in (
         complement="A_N",
         outputs=(Output("X", "A", False), Output("X_N", "!A", True)),
         bias=("VBN", "VBP"),
-        slews_ps=(10.0, 30.0, 50.0, 80.0, 120.0, 180.0, 270.0, 400.0, 550.0, 700.0),
+        slews_ps=SLEWS_PS,
         loads_ff=(1.0, 2.0, 3.0, 4.0, 6.0, 9.0),
         standard_load_ff=4.0,
+    ),
+    Cell(
+        name="vireo_mcml_term_1",
+        ports=("A", "A_N", "VBN", "VBP", "VDD", "VSS"),
+        pin="A",
+        complement="A_N",
+        outputs=(),
+        bias=("VBN", "VBP"),
+        slews_ps=SLEWS_PS,
+        loads_ff=(),
+        standard_load_ff=0.0,
     ),
 )}
 
@@ -159,6 +174,11 @@ class Levels:
             return [(0.0, first), (cross - lead * ramp, first), (cross + (1 - lead) * ramp, second)]
 
         return ramp_points(start, end), ramp_points(end, start)
+
+
+def timed_edges(cell):
+    """The pin's edges that have decks: both, or none for a cell without outputs."""
+    return (True, False) if cell.outputs else ()
 
 
 def where(cell, corner):
@@ -878,7 +898,7 @@ def characterise_cells(jobs, workers=None, runs_root=None, window=SHORT, static=
     for job in jobs:
         cell, corner = job.cell, job.corner
         place = folder / corner.name / cell.name
-        for rising in (True, False):
+        for rising in timed_edges(cell):
             edge = "rise" if rising else "fall"
             deck, names[cell.name, corner.name, rising] = timing_deck(cell, corner, rising, nodesets[corner.name],
                                                                       window)
@@ -895,7 +915,7 @@ def characterise_cells(jobs, workers=None, runs_root=None, window=SHORT, static=
         cell, corner = job.cell, job.corner
         labels = [point_label(s, c) for s in cell.slews_ps for c in cell.loads_ff]
         by_edge = {}
-        for rising in (True, False):
+        for rising in timed_edges(cell):
             family = f"{cell.pin} {'rise' if rising else 'fall'}"
             by_edge[rising] = [read_edge(outputs[cell.name, corner.name, family], cell, corner, family,
                                          names[cell.name, corner.name, rising], labels, rising)]

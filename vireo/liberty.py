@@ -53,9 +53,9 @@ def library(results, name):
     corner = results[0]["corner"]
     if any(r["corner"] != corner for r in results):
         raise LibertyError(f"{name}: one library holds one corner")
-    timed = [result for result in results if result.get("kind") != "bias"]
+    cell_results = [result for result in results if result.get("kind") != "bias"]
     for result in results:
-        if result in timed:
+        if result in cell_results:
             check_result(result)
         else:
             check_bias(result)
@@ -93,8 +93,10 @@ def library(results, name):
         f"  slew_upper_threshold_pct_fall : {high_pct};",
         "  slew_derate_from_library : 1;",
     ]
-    for result in timed:
+    for result in cell_results:
         cell = result["cell"]
+        if not cell.outputs:
+            continue
         lines += [
             f"  lu_table_template ({cell.name}_timing) {{",
             "    variable_1 : input_net_transition;",
@@ -110,7 +112,7 @@ def library(results, name):
             "  }",
         ]
     for result in results:
-        lines += cell_group(result) if result in timed else bias_group(result)
+        lines += cell_group(result) if result in cell_results else bias_group(result)
     lines.append("}")
     return "\n".join(lines) + "\n"
 

@@ -47,6 +47,8 @@ def cell_delays(library, cell_group, where):
     if name not in CELLS:
         raise VerilogError(f"{where}: {name} is not a cell the generator knows")
     cell = CELLS[name]
+    if not cell.outputs:
+        raise VerilogError(f"{where}: {name} has no outputs to time; write it as a cell with no logic")
     known = templates(library)
     delays = []
     for output in cell.outputs:
