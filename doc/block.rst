@@ -31,7 +31,7 @@ VBN and VBP are nets inside the block. The bias cell drives them, and every MCML
 Termination
 -----------
 
-X and X_N leave the block with no receiver inside it. Each earlier buffer drives the input pair of the next, so without a termination the last buffer would see a lighter load than the others and switch faster than they do. vireo_mcml_term_1 on X and X_N gives lane_buf_4 the same one input load. No other pair in the lane needs a termination, because every buffer loads both rails of its input pair alike.
+X and X_N leave the block with no receiver inside it. Each earlier buffer drives the input pair of the next, so without a termination the last buffer would see a lighter load than the others and switch faster than they do. vireo_mcml_term_1 on X and X_N gives lane_buf_4 the same one input load. The termination's input capacitance is in the Liberty, so OpenSTA times lane_buf_4 on that load too (doc/liberty.rst, Paths). No other pair in the lane needs a termination, because every buffer loads both rails of its input pair alike.
 
 Netlist
 -------

@@ -275,7 +275,7 @@ The table gives the worst errors of OpenSTA against ngspice that ``python -m vir
      - +22.9 %
      - -10.3 %
 
-The settled tables hardly move the chain, whose 2 fF loads settle within the old window too. At ss every path delay reads slow by more than the 10 % bound, most of it in the second stage. The delay point of 65 % was chosen on the buffer's earlier sizes, where the delays agreed within +8.7 % at ss. At ff the falling path reads 10.7 % slow, and the last rising slew 23.1 % slow, because OpenSTA takes it from the A_N arc, whose input is the slow falling rail, and that rail is slowest at ff. These misses stay in the test as strict xfails, with the rows plan:chain:ss_delay, plan:chain:ff_delay and plan:chain:ff_slew in signoff/pending.
+The settled tables hardly move the chain, whose 2 fF loads settle within the old window too. At ss every path delay reads slow by more than the 10 % bound, most of it in the second stage. The delay point of 65 % was chosen on the buffer's earlier sizes, where the delays agreed within +8.7 % at ss. At ff the falling path reads 10.7 % slow, and the last rising slew 23.1 % slow, because OpenSTA takes it from the A_N arc, whose input is the slow falling rail, and that rail is slowest at ff. These misses stay in the test as strict xfails, with the rows plan:chain:ss_delay and plan:chain:ff_slew in signoff/pending.
 
 The first stage of every path already reads slow in OpenSTA, so we checked the pin capacitance against a second measure. tests/test_input_charge.py drives the A and A_N of one buffer from a second buffer through zero-volt sources and divides the charge each rail delivers over the edge by that rail's own swing, with levels from the operating points and a window of 4 ns. We ran the test's ``simulate`` at tt, ss and ff on the build of commit ec9d632 and read the capacitances with its ``liberty_capacitance``. The result lies within 0.1 % of the Liberty capacitance on both edges at every corner, and the mean of the two edges against the Liberty's ``capacitance`` is 1.2031 fF against 1.2033 fF at tt, 1.1829 against 1.1823 at ss and 1.2294 against 1.2293 at ff. The test holds it within 2 % at tt and ff. The whole charge is therefore right, and we read the first stage's error as a matter of when it arrives. Part of it is Miller charge that follows the slow fall of the receiver's X_N, after the driver has passed its delay point, while a single capacitance loads the driver with all of it from the start.
 
@@ -322,3 +322,51 @@ We repeated the study on the resized buffer, on the tree of commit a3b0b01 with 
      - +17.5 %, +9.2 %
 
 Only 64 % with 25 and 75 % passes, by 0.2 and 0.1 points. These figures were taken on the stand-in bias that came before vireo_mcml_rbias, so we kept 65 % rather than move the thresholds for so thin a pass. The study has not been run again on the bias cell.
+
+The lane of vireo_demo
+~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_lane.py times the block's own netlist. OpenSTA reads the built Liberty and build/block/vireo_demo.v, and a cell that it has to link as a black box fails the test, since its nets would carry no load. ngspice runs the same instances on the extracted cells, the bias cell among them, with IREF from an ideal 20 uA source and A and A_N driven by one more vireo_mcml_buf_1. OpenSTA is given the arrival and slew that ngspice measures on A and A_N. The test compares lane_buf_4's delay on each rail, from lane_3 to X and from lane_3_N to X_N, at both edges and at tt, ss and ff. OpenSTA must not be early by more than 5 % of ngspice's delay or 2 ps, whichever is larger. A late delay is printed and passes, since it errs on the safe side. OpenSTA's JSON report gives arrivals to four significant figures, so each delay carries up to 0.1 ps of rounding. ``python -m vireo.lane --corner tt`` prints the comparison.
+
+The table gives what ``python -m vireo.lane`` prints at each corner on the build of commit 05baa72. The lane is symmetric, so the two input edges give the same figures rail for rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output of lane_buf_4
+     - ngspice (ps)
+     - OpenSTA (ps)
+     - Error (ps)
+   * - tt
+     - rising
+     - 35.3
+     - 36.0
+     - +0.7
+   * - tt
+     - falling
+     - 36.9
+     - 35.4
+     - -1.5
+   * - ss
+     - rising
+     - 36.4
+     - 39.8
+     - +3.4
+   * - ss
+     - falling
+     - 37.4
+     - 31.1
+     - -6.3
+   * - ff
+     - rising
+     - 35.1
+     - 34.0
+     - -1.1
+   * - ff
+     - falling
+     - 37.4
+     - 41.0
+     - +3.6
+
+At ss the falling outputs read 6.3 ps early. There a falling input rail passes its delay point 7 ps before its complement rises through its own, and the stage does not switch until the pair has crossed, so a delay taken from the falling rail includes that wait. The tables are taken with both input rails crossing together and leave it out. OpenSTA's arrival at X on the falling edge is still 9.2 ps later than ngspice's, because the earlier stages read late. The two cases stay in the test as strict xfails, with the row plan:lane:ss_fall in signoff/pending.

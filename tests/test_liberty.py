@@ -318,3 +318,16 @@ def test_garbled_termination_result_fails(change, message):
     with pytest.raises(liberty.LibertyError) as error:
         liberty.library([result(), garbled], "vireo_mcml")
     assert str(error.value) == f"vireo_mcml_term_1 at tt: {message}"
+
+
+@pytest.mark.built
+def test_built_termination_draws_the_tail_current_at_tt():
+    # The tail copies IREF's 20 uA and draws it from VDD at 1.2 V, 24 uW, in either state.
+    path = ROOT / "build" / "lib" / "tt" / "vireo_mcml.lib"
+    if not path.is_file():
+        pytest.fail("no Liberty at build/lib/tt/vireo_mcml.lib; run make lib first")
+    cells = {group.args[0]: group for group in read(path.read_text()).get_groups("cell")}
+    hand = 20e-6 * 1.2 * 1e9
+    assert cells[TERMINATION]["cell_leakage_power"] == pytest.approx(hand, rel=0.1)
+    for group in cells[TERMINATION].get_groups("leakage_power"):
+        assert group["value"] == pytest.approx(hand, rel=0.1)
