@@ -60,7 +60,7 @@ The design review of the architecture found eleven cases, R1 to R11. This table 
    * - R10
      - Two-level MCML tails leave saturation at ss, 1.08 V and -40 C, and the swing drops to about 0.32 V.
      - medium
-     - Tails are sized to stay saturated there, and logic levels are stated at the least guaranteed swing of 0.30 V. The buffer's levels in signoff/vireo.toml already use 0.30 V.
+     - Tails are sized to stay saturated there, and logic levels are set at the least stated swing of 0.30 V. The buffer's levels in signoff/vireo.toml already use 0.30 V.
      - Logic check at ss for the buffer, now on vireo_mcml_rbias, and mcml_tail_margin, whose least figure is 27.0 mV at ss and 125 C in run H of doc/replica_bias.rst. Stages 4 and 5: the latch, XOR2 and MUX2 benches.
    * - R11
      - Q7 as a lone NMOS, the keeper pair below threshold, the choice of CLKO, and the bias cell's current in the fixture's supply.
@@ -144,7 +144,7 @@ The second design review read the change that brought the first cell, with its m
    * - S2
      - The tables drove each input across 0.30 V while the buffer's outputs swing 0.36 to 0.44 V, so a percentage threshold falls at one voltage on an output and at another on the input it drives. Moving the delay threshold by 50 mV moved the buffer's fall delay by 36 of 68 ps.
      - high
-     - Each input of vireo_mcml is characterised across the swing that the replica holds on MCML outputs at every corner and load, so a threshold on an output and on the input it drives is the same voltage. The least guaranteed swing stays the bound on output levels in the logic check, as under R10. doc/liberty.rst states the input swing.
+     - Each input of vireo_mcml is characterised across the swing that the replica holds on MCML outputs at every corner and load, so a threshold on an output and on the input it drives is the same voltage. The least stated swing stays the bound on output levels in the logic check, as under R10. doc/liberty.rst states the input swing.
      - tests/test_chain.py, as for M4.
 
 Review of the characteriser

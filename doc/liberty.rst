@@ -28,7 +28,7 @@ Each threshold is a share of the pin's own swing, at inputs and outputs alike.
      - 75
      - upper slew point, on the same scale
 
-The characteriser drives each input pair across VDD/3, from VDD - VDD/3 to VDD, because the replica holds every MCML output at that swing. A and A_N are straight ramps that cross the input delay point at the same instant, as signoff's arcs check drives them. An output's levels are the DC operating points of the input's two states, with its load and bias, and its delay and slew points follow from them. The least guaranteed swing of 0.30 V is not a threshold. It bounds the output levels instead: the characteriser stops if an output's low level is above VDD - 0.30 V or its high level below VDD - 0.03 V, and signoff's logic check holds the same bounds through ``levels`` in signoff/vireo.toml.
+The characteriser drives each input pair across VDD/3, from VDD - VDD/3 to VDD, because the replica holds every MCML output at that swing at the process corners. A and A_N are straight ramps that cross the input delay point at the same instant, as signoff's arcs check drives them. An output's levels are the DC operating points of the input's two states, with its load and bias, and its delay and slew points follow from them. The least swing of 0.30 V, stated for the process corners with nominal devices, is not a threshold. It bounds the output levels instead: the characteriser stops if an output's low level is above VDD - 0.30 V or its high level below VDD - 0.03 V, and signoff's logic check holds the same bounds through ``levels`` in signoff/vireo.toml. Under the kit's mismatch models single buffers fall below 0.30 V and above 0.50 V, and no row bounds the swing under mismatch before the Monte Carlo run of the next release.
 
 An output slew therefore spans the same share of a swing as the input slew of the next cell, and OpenSTA can hand it on unchanged. Before this convention the input slew spanned 15 % of a 0.30 V input swing and the output slew 15 % of VDD, so every hop read four times slower than it was, 15 % of VDD being four times 15 % of 0.30 V.
 

@@ -18,7 +18,7 @@ Design
      - Gives VBN. XDS is a copy of the on-side input device, as the input pair sits above each cell's tail (see Tail current and headroom). XF carries no current and keeps the pin IREF apart from the stripe VBN.
    * - Reference
      - nine equal rppd units, w 0.5 um and l 10 um, three to each leg from VDD to VSS
-     - Gives the low level LOW at two thirds of VDD. Only the ratio matters, so the resistors' spread and IREF's tolerance do not reach the swing.
+     - Gives the low level LOW at two thirds of VDD. Only the ratio matters, so the resistors' spread does not reach the swing. IREF does, through VBP's headroom (see Tail band).
    * - Replica half-gate
      - load XRL 0.3/0.15 at VBP, on-side device XRON 0.5/0.13 with its gate at VDD, off-side device XROFF 0.5/0.13 with its gate at LOW, tail XRT 2 x 0.75/0.5 at VBN
      - Its output REP is the low level of a cell whose input has switched. The off-side device takes its share of the tail, and the common source sits where the cells' does.
@@ -590,4 +590,4 @@ We drew the pair at 0.5/0.13 and the loads at 0.3/0.15, with the tail unchanged.
 Tail band
 ---------
 
-One load width cannot serve the whole 10 to 40 uA band with these sizes. At 10 uA every swing and tail row holds (swing 0.347 to 0.440 V, tail 10.1 to 11.6 uA, tail headroom at least 156 mV), and the delay rises to 123 to 151 ps, which no row holds at that end. At 40 uA VBP reaches 0 V at tt from 27 C and at ss at every temperature. The loads then cannot carry the tail, the swing grows to 0.41 to 0.47 V at tt and 0.80 to 0.87 V at ss, the tail at ss falls to 29 to 31 uA as its drain drops to 0.10 to 0.12 V, 140 to 257 mV under its VDSAT, and the third buffer's fall at ss takes 107 to 112 ps. At tt and 125 C the tail sits 2 mV under its VDSAT. At ff and 40 uA the tail carries 41.1 to 41.6 uA, just over the band, for the reason given under Tail current and headroom. These stay in signoff/pending under mcml_swing_iref, mcml_tail_iref, mcml_tail_margin_iref and mcml_delay_iref.
+The loads are sized for IREF from 10 to 20 uA, and above 20 uA VBP soon reaches 0 V at ss. One load width cannot serve the whole 10 to 40 uA band with these sizes. At 10 uA every swing and tail row holds (swing 0.347 to 0.440 V, tail 10.1 to 11.6 uA, tail headroom at least 156 mV), and the delay rises to 123 to 151 ps, which no row holds at that end. At 40 uA VBP reaches 0 V at tt from 27 C and at ss at every temperature. The loads then cannot carry the tail, the swing grows to 0.41 to 0.47 V at tt and 0.80 to 0.87 V at ss, the tail at ss falls to 29 to 31 uA as its drain drops to 0.10 to 0.12 V, 140 to 257 mV under its VDSAT, and the third buffer's fall at ss takes 107 to 112 ps. At tt and 125 C the tail sits 2 mV under its VDSAT. At ff and 40 uA the tail carries 41.1 to 41.6 uA, just over the band, for the reason given under Tail current and headroom. These stay in signoff/pending under mcml_swing_iref, mcml_tail_iref, mcml_tail_margin_iref and mcml_delay_iref.

@@ -13,7 +13,7 @@ Vireo-tail is a current-mode cell library for IHP SG13G2 at 1.2 V on the thin-ox
 | Liberty vireo_mcml | at the corners tt, ss and ff, vireo_mcml_buf_1 with its arcs, vireo_mcml_term_1 with its inputs and no arcs, and vireo_mcml_rbias with its pins and no arcs |
 | vireo_demo | a lane of four vireo_mcml_buf_1 ended by vireo_mcml_term_1, with vireo_mcml_rbias and fill, placed and routed by OpenROAD |
 
-Each cell has its GDS, LEF and Verilog, and the MCML cells their extracted netlists. IREF is 20 uA nominal and comes from outside the block, on the block pin IREF in vireo_demo. The characterisation and every bench run the MCML cells on the extracted vireo_mcml_rbias, on a supply of its own.
+Each cell has its GDS, LEF and Verilog, and the MCML cells their extracted netlists. IREF is 20 uA nominal, within 10 to 20 uA, and comes from outside the block, on the block pin IREF in vireo_demo. The characterisation and every bench run the MCML cells on the extracted vireo_mcml_rbias, on a supply of its own.
 
 ## What is planned
 
