@@ -217,6 +217,11 @@ def moves_with_input(net):
     return any(net == pin for pin, _ in RAILS)
 
 
+def net_edges(rising):
+    """Each net with the edge it takes when A rises or falls."""
+    return [(net, "rise" if moves_with_input(net) == rising else "fall") for net in nets()]
+
+
 def deck(corner, rising):
     cell = ch.CELLS[CELL]
     label = edge_label(rising)
@@ -239,17 +244,15 @@ def deck(corner, rising):
     ]
 
     # Each net's thresholds come from its own settled levels.
-    for net in nets():
-        node = net.lower()
-        lines += ch.own_thresholds(node, "rise" if moves_with_input(net) == rising else "fall")
+    for net, edge in net_edges(rising):
+        lines += ch.own_thresholds(net.lower(), edge)
     lines += [
         "destroy all",
         f"alter @{sources[0]}[pwl] = [ {ch.pwl(pin)} ]",
         f"alter @{sources[1]}[pwl] = [ {ch.pwl(complement)} ]",
         f"tran {STEP:g} {stop:.6g} 0 {STEP:g}",
     ]
-    measures, names = crossings(label, [(net.lower(), "rise" if moves_with_input(net) == rising else "fall")
-                                        for net in nets()])
+    measures, names = crossings(label, [(net.lower(), edge) for net, edge in net_edges(rising)])
     return "\n".join(lines + measures) + "\n", names
 
 
@@ -273,21 +276,26 @@ def crossings(label, edges):
 
 def read_simulation(text, corner, rising, names):
     label = edge_label(rising)
-    family = f"chain {label}"
-    records = ch.parse_output(text, CELL, corner, family)
-    settled = ch.read_levels(records, [net.lower() for net in nets()], CELL, corner, family)
-    values = ch.require(records, "edge", [label], names, CELL, corner, family)[label]
+    return read_crossings(text, CELL, corner, label, f"chain {label}", net_edges(rising), names, where(corner),
+                          ChainError)
 
-    # A net that hardly moves has no meaningful delay point, so its crossing would be noise.
-    for net in nets():
+
+def read_crossings(text, name, corner, label, family, edges, names, place, error):
+    """The crossings and slews that crossings() prints, for (net, edge) pairs; error is raised with place.
+
+    A net that hardly moves has no meaningful delay point, so its crossing would be noise.
+    """
+    records = ch.parse_output(text, name, corner, family)
+    settled = ch.read_levels(records, [net.lower() for net, _ in edges], name, corner, family)
+    values = ch.require(records, "edge", [label], names, name, corner, family)[label]
+    for net, edge in edges:
         node = net.lower()
         swing = settled["final"][f"final_{node}"] - settled["start"][f"start_{node}"]
-        if (swing if moves_with_input(net) == rising else -swing) < ch.LEAST_SWING:
-            raise ChainError(f"{where(corner)}: {label}: {net} moves {swing:+.3f} V, "
-                             f"less than the least guaranteed swing of {ch.LEAST_SWING:.2f} V")
-
-    return Simulation({net: values[f"cross_{net.lower()}"] * 1e12 for net in nets()},
-                      {net: values[f"slew_{net.lower()}"] * 1e12 for net in nets()})
+        if (swing if edge == "rise" else -swing) < ch.LEAST_SWING:
+            raise error(f"{place}: {label}: {net} moves {swing:+.3f} V, "
+                        f"less than the least guaranteed swing of {ch.LEAST_SWING:.2f} V")
+    return Simulation({net: values[f"cross_{net.lower()}"] * 1e12 for net, _ in edges},
+                      {net: values[f"slew_{net.lower()}"] * 1e12 for net, _ in edges})
 
 
 def stage_net(index, pin):

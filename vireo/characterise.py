@@ -215,13 +215,18 @@ def extracted_netlist(cell, corner, root=ROOT):
     return path
 
 
+def subckt_ports(name, netlist):
+    """The ports on a netlist's .subckt line of the named cell, or None where it has none."""
+    header = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", Path(netlist).read_text(),
+                       re.IGNORECASE | re.MULTILINE)
+    return tuple(word for word in header.group(1).split() if "=" not in word) if header else None
+
+
 def check_ports(cell, netlist, corner):
     """The decks wire the cell by position, so the netlist's port order must be the cell's."""
-    header = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+([^\n]*)$", Path(netlist).read_text(),
-                       re.IGNORECASE | re.MULTILINE)
-    if not header:
+    ports = subckt_ports(cell.name, netlist)
+    if ports is None:
         raise CharacteriseError(f"{where(cell.name, corner)}: {Path(netlist).name} has no .subckt {cell.name}")
-    ports = tuple(word for word in header.group(1).split() if "=" not in word)
     if ports != cell.ports:
         raise CharacteriseError(f"{where(cell.name, corner)}: {Path(netlist).name} has ports {' '.join(ports)}, "
                                 f"the decks wire {' '.join(cell.ports)}")
@@ -304,15 +309,22 @@ def point_times(levels, slew_ps, load_ff, window):
     return Times(ramp, cross, end, window.max_step(slew_ps), window.end(end, load_ff))
 
 
+def models(corner):
+    """Model, option and temperature lines of a corner's decks."""
+    return [
+        f".lib cornerMOSlv.lib {corner.models}",
+        ".lib cornerRES.lib res_typ",
+        f".option seed={SEED} method=gear reltol=1e-4",
+        f".temp {corner.temp:g}",
+    ]
+
+
 def header(cell, corner, family, nodeset=None):
     lines = [
         f"* {cell.name} at {corner.name}, {family}: written by vireo.characterise",
-        f".lib cornerMOSlv.lib {corner.models}",
-        ".lib cornerRES.lib res_typ",
+        *models(corner),
         f".include {cell.name}.spice",
         f".include {BIAS_CELL}.spice",
-        f".option seed={SEED} method=gear reltol=1e-4",
-        f".temp {corner.temp:g}",
         f"VDD VDD 0 {corner.vdd:g}",
         "VSS VSS 0 0",
         f"VDDB VDDB 0 {corner.vdd:g}",

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from block.vireo_demo import TOP as DESIGN
+from block.vireo_demo import TOP as DESIGN, Instance
 from vireo import chain
 from vireo import characterise as ch
 
@@ -37,13 +37,6 @@ NOT_FOUND = re.compile(r"module (\S+) not found", re.IGNORECASE)
 
 class LaneError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    cell: str
-    pins: dict
 
 
 @dataclass(frozen=True)
@@ -133,13 +126,12 @@ def checked(instances, source):
 
 def subckt_ports(cell, netlist):
     try:
-        text = Path(netlist).read_text()
+        ports = ch.subckt_ports(cell, netlist)
     except OSError as error:
         raise LaneError(f"{DESIGN}: cannot read the extracted {cell} at {ch.shown(netlist)} ({error})")
-    header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.IGNORECASE | re.MULTILINE)
-    if not header:
+    if ports is None:
         raise LaneError(f"{DESIGN}: {Path(netlist).name} has no .subckt {cell}")
-    return tuple(word for word in header.group(1).split() if "=" not in word)
+    return ports
 
 
 def wired(name, cell, pins, ports):
@@ -186,10 +178,7 @@ def deck(lane, corner, rising, cells):
               "final": dict(zip(sources, (pin[-1][1], complement[-1][1])))}
     ports = {cell: subckt_ports(cell, path) for cell, path in cells.items()}
 
-    # models, options and temperature as the characteriser's
-    kept = (".lib", ".option", ".temp")
-    lines = [f"* {where(corner.name)}, {label}: written by vireo.lane"]
-    lines += [line for line in ch.header(ch.CELLS[BUFFER], corner, label) if line.startswith(kept)]
+    lines = [f"* {where(corner.name)}, {label}: written by vireo.lane", *ch.models(corner)]
     lines += [f".include {path}" for path in cells.values()]
     lines += [
         f"VDD VDD 0 {corner.vdd:g}",
@@ -221,21 +210,8 @@ def deck(lane, corner, rising, cells):
 def read_simulation(text, lane, corner, rising, names):
     label = edge_label(rising)
     family = f"lane {label}"
-    nets = lane.nets()
-    records = ch.parse_output(text, DESIGN, corner, family)
-    settled = ch.read_levels(records, [net.lower() for net in nets], DESIGN, corner, family)
-    values = ch.require(records, "edge", [label], names, DESIGN, corner, family)[label]
-
-    # A net that hardly moves has no meaningful delay point.
-    for net in nets:
-        node = net.lower()
-        swing = settled["final"][f"final_{node}"] - settled["start"][f"start_{node}"]
-        if (swing if lane.moves_with_input(net) == rising else -swing) < ch.LEAST_SWING:
-            raise LaneError(f"{where(corner)}: {label}: {net} moves {swing:+.3f} V, "
-                            f"less than the least guaranteed swing of {ch.LEAST_SWING:.2f} V")
-
-    return chain.Simulation({net: values[f"cross_{net.lower()}"] * 1e12 for net in nets},
-                            {net: values[f"slew_{net.lower()}"] * 1e12 for net in nets})
+    edges = [(net, edge_of(lane, net, rising)) for net in lane.nets()]
+    return chain.read_crossings(text, DESIGN, corner, label, family, edges, names, where(corner), LaneError)
 
 
 def simulate(lane, corners, folder, extracted=None, workers=None):
